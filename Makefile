@@ -1,0 +1,55 @@
+# Andelo sense channel
+RANGE ?= hi
+CORNER ?= tt
+AMP ?=
+CONFIG := signoff/andelo.toml
+PYTHON ?= python3
+export PDK := ihp-sg13g2
+
+include mk/netlist.mk
+
+.PHONY: all deps tb ac noise thd mc model layout pex test check signoff clean
+
+all: netlist
+
+deps: build/.deps
+build/.deps: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# Benches at one corner, through the sign-off tool's corner set-up
+tb: deps netlist
+	signoff sim $(CONFIG) tb_$(RANGE) --corner $(CORNER)
+
+ac: deps netlist
+	signoff sim $(CONFIG) ac_$(RANGE) --corner $(CORNER)
+
+noise: deps netlist
+	signoff sim $(CONFIG) noise --corner $(CORNER)
+
+thd: deps netlist
+	signoff sim $(CONFIG) thd_$(RANGE) --corner $(CORNER) $(if $(AMP),--at amp=$(AMP))
+
+mc: deps netlist
+	signoff sim $(CONFIG) mc --samples 30
+
+model layout pex:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2
+	@exit 1
+
+# Unit tests of the project's own measurement code
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+# Everything CI runs: build, tests, then each sign-off configuration whole
+check: netlist test
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Andelo cardiac sense channel: measurements on simulator output, and the behavioural model."""

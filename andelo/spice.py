@@ -1,0 +1,60 @@
+"""Running ngspice decks for the command benches, inside the sign-off tool's run folder."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|"
+                    r"interrupted due to error|Unable to open|no such command", re.M)
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or did not print what the bench needs."""
+
+
+def setting(name):
+    """A value the sign-off tool passes to a command bench (SIGNOFF_DIR, SIGNOFF_HEADER, ...)."""
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise SimulationError(f"SIGNOFF_{name} is not set: run this bench through signoff")
+    return value
+
+
+def corner_deck(body):
+    """A deck on the channel's netlist at the sign-off tool's corner and sample."""
+    return "\n".join([
+        f"* {body.splitlines()[0].lstrip('* ')}",
+        f".include {setting('HEADER')}",
+        f".include {setting('NETLIST')}",
+        f".include {BENCHES / 'channel.spice'}",
+        body,
+        ".end",
+    ]) + "\n"
+
+
+def run(name, deck, folder):
+    """Run a deck in `folder`; return the log's text. Raise on any ngspice error or exit code."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or FAILED.search(log):
+        line = next((line for line in log.splitlines() if FAILED.search(line)), f"exit code {done.returncode}")
+        raise SimulationError(f"{name}: ngspice failed: {line.strip()}; see {folder / (name + '.log')}")
+    return log
+
+
+def printed(log, name):
+    """The last value that the deck printed as 'name = number'. Raise if there is none."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+    if not found:
+        raise SimulationError(f"the deck printed no value for {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise SimulationError(f"{name} = {found[-1]} is not a number") from None

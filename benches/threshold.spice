@@ -1,0 +1,2 @@
+* threshold at VREF + dth
+Vth VTH MID {dth}
