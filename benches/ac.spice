@@ -1,5 +1,4 @@
 * Small-signal response of the channel, electrode to AOUT
-.include models_tt.spice
 .include channel.spice
 .include threshold.spice
 Vsig ESIG VREF dc 0 ac 1

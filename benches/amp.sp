@@ -29,9 +29,13 @@ XAMP IN AOUT RANGE RANGEB VREF IREF ISRVA ISRVB VDD 0 amp
 * comparator input and wiring at AOUT
 CLOAD AOUT 0 0.5p
 
+* The servos run on 10 pA: the default gmin of 1 pS would swamp them and the operating point
+* fails. The shunt gives the off load units' inner nodes a DC path in the high range.
+.options gmin=1e-15 abstol=1e-15 rshunt=1e15 itl1=1000
+
 .control
 set num_threads=1
-save aout in
+save aout in xamp.oa
 
 * gain and corners, both ranges
 foreach rng 1 0
@@ -39,6 +43,7 @@ foreach rng 1 0
   reset
   ac dec 40 0.1 100k
   meas ac gain_120 find vm(aout) at=120
+  meas ac gain_a find vm(xamp.oa) at=120
   meas ac gain_peak max vm(aout)
   let gain_3db = gain_peak/sqrt(2)
   meas ac f_lo when vm(aout)=gain_3db rise=1
@@ -46,11 +51,13 @@ foreach rng 1 0
   let drive = 0.4/gain_120
   if $rng = 1
     echo "gain_hi = $&gain_120"
+    echo "gain_a_hi = $&gain_a"
     echo "f_lo_hi_hz = $&f_lo"
     echo "f_hi_hi_hz = $&f_hi"
     set drive_hi = $&drive
   else
     echo "gain_lo = $&gain_120"
+    echo "gain_a_lo = $&gain_a"
     echo "f_lo_lo_hz = $&f_lo"
     echo "f_hi_lo_hz = $&f_hi"
     set drive_lo = $&drive

@@ -1,6 +1,5 @@
 * Detection run: six triangular beats of peak {amp} on the electrode, 250 ms apart from 350 ms,
 * rising in 2.0 to 3.0 ms and falling in 13 ms. Pulses are counted from 300 ms.
-.include models_tt.spice
 .include channel.spice
 .include threshold.spice
 

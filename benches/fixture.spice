@@ -4,9 +4,10 @@
 * supply: DC for .op, .ac and .noise; a 100 us ramp in transients
 Vdd VDD 0 DC {vdd} PWL(0 0 100u {vdd})
 
-* mid-supply reference through 10 kOhm
+* mid-supply reference through 10 kOhm, decoupled on the board
 Vmid MID 0 DC {vdd/2} PWL(0 0 100u {vdd/2})
 Rref MID VREF 10k
+Cref VREF 0 1n
 
 * PTAT bias current drawn out of IBIAS, once the supply is up
 Ibias IBIAS 0 DC {ibias} PWL(0 0 100u 0 200u {ibias})

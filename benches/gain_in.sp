@@ -67,9 +67,14 @@ set stage = "$&vn_uvrms"
 * The filter's share is what the chain adds to the stage, since the two are uncorrelated.
 noise v(BP, VREF) VIN dec 100 70 200
 let vn_chain_uvrms = inoise_total * 1e6
-let vn_filter_uvrms = sqrt(vn_chain_uvrms^2 - $stage^2)
 print vn_chain_uvrms
-print vn_filter_uvrms
+let filter_power = vn_chain_uvrms^2 - $stage^2
+if filter_power > 0
+  let vn_filter_uvrms = sqrt(filter_power)
+  print vn_filter_uvrms
+else
+  echo "vn_filter_uvrms = failed, the chain is quieter than the stage"
+end
 .endc
 
 .end

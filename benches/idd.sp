@@ -1,6 +1,5 @@
 * idd: quiet supply current, IBIAS included, in each range
-.param range_level=1
-.include models_tt.spice
+.param range_level=1 vdd=3.0 ibias=20n dth=0.014 rsrc=20k
 .include channel.spice
 .include threshold.spice
 Vsig ESIG VREF 0

@@ -1,6 +1,5 @@
 * noise: input-referred noise over 70 to 200 Hz, and AOUT noise over the whole band, high range
-.param range_level=1
-.include models_tt.spice
+.param range_level=1 vdd=3.0 ibias=20n dth=0.014 rsrc=20k
 .include channel.spice
 .include threshold.spice
 Vsig ESIG VREF dc 0 ac 1

@@ -1,5 +1,4 @@
 * 120 Hz sine of peak {amp} on the electrode from 100 ms; THD at AOUT over 6 periods from 350 ms
-.include models_tt.spice
 .include channel.spice
 .include threshold.spice
 Vsig ESIG VREF SIN(0 {amp} 120 0.1)

@@ -55,37 +55,52 @@ HN4 NO4 0 VO4 1e9
 .control
 set num_threads=1
 
-* gm against differential input, 5 mV steps from -450 mV
-dc VD -0.45 0.45 0.005
-let vd = v(vd)
-foreach k 1 2 3 4
-  if $k eq 1
-    set u = narrow_sym
+* gm against differential input, swept outward from 0 in 5 mV steps
+* Each sweep starts from the quiet operating point: a sweep that starts at
+* -450 mV can fail its first point and carry a wrong solution for several steps.
+foreach sign 1 -1
+  let h = 0.005 * $sign
+  let stop = 90*h
+  dc VD 0 $&stop $&h
+  set side = p
+  if h lt 0
+    set side = m
   end
-  if $k eq 2
-    set u = narrow_asym
+  let vd = v(vd)
+  let expected = h*vector(length(vd))
+  let error = vecmax(abs(vd - expected))
+  if error gt 1e-6
+    echo ERROR: the $side sweep left its source values, figures withheld
+  else
+    foreach k 1 2 3 4
+      if $k eq 1
+        set u = narrow_sym
+      end
+      if $k eq 2
+        set u = narrow_asym
+      end
+      if $k eq 3
+        set u = wide_sym
+      end
+      if $k eq 4
+        set u = wide_asym
+      end
+      let iout = i(VO$k)
+      let g0 = (4*iout[1] - 3*iout[0] - iout[2]) / (2*h)
+      let f50 = (iout[11] - iout[9]) / (2*h) / g0
+      let f60 = (iout[13] - iout[11]) / (2*h) / g0
+      let f200 = (iout[41] - iout[39]) / (2*h) / g0
+      let f400 = (iout[81] - iout[79]) / (2*h) / g0
+      if h gt 0
+        echo {$u}_gm0 = $&g0
+      end
+      echo {$u}_flat_{$side}050 = $&f50
+      echo {$u}_flat_{$side}060 = $&f60
+      echo {$u}_flat_{$side}200 = $&f200
+      echo {$u}_flat_{$side}400 = $&f400
+    end
   end
-  if $k eq 3
-    set u = wide_sym
-  end
-  if $k eq 4
-    set u = wide_asym
-  end
-  let iout = i(VO$k)
-  let g0 = (iout[91] - iout[89]) / 0.01
-  let fp50 = (iout[101] - iout[99]) / 0.01 / g0
-  let fm50 = (iout[81] - iout[79]) / 0.01 / g0
-  let fp200 = (iout[131] - iout[129]) / 0.01 / g0
-  let fm200 = (iout[51] - iout[49]) / 0.01 / g0
-  let fp400 = (iout[171] - iout[169]) / 0.01 / g0
-  let fm400 = (iout[11] - iout[9]) / 0.01 / g0
-  echo {$u}_gm0 = $&g0
-  echo {$u}_flat_p050 = $&fp50
-  echo {$u}_flat_m050 = $&fm50
-  echo {$u}_flat_p200 = $&fp200
-  echo {$u}_flat_m200 = $&fm200
-  echo {$u}_flat_p400 = $&fp400
-  echo {$u}_flat_m400 = $&fm400
+  destroy all
 end
 
 * HD2 and HD3 of the output current over the second 120 Hz period
@@ -143,7 +158,7 @@ foreach k 1 2 3 4
     set u = wide_asym
   end
   noise v(NO$k) VD lin 1 120 120
-  let vn = inoise_spectrum[0]
+  let vn = mean(inoise_spectrum)
   echo {$u}_vn120 = $&vn
   destroy all
 end

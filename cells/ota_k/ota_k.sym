@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname wpair=@wpair lpair=@lpair wdif=@wdif ldif=@ldif wtail=@wtail ltail=@ltail wnm=@wnm lnm=@lnm wpm=@wpm lpm=@lpm"
-template="name=X1 wpair=4u lpair=2u wdif=4u ldif=2u wtail=2u ltail=10u wnm=2u lnm=10u wpm=2u lpm=10u"
+template="name=X1 wpair=8u lpair=4u wdif=5.5u ldif=4u wtail=2u ltail=10u wnm=1u lnm=100u wpm=1u lpm=100u"
 }
 V {}
 S {}

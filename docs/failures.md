@@ -1,0 +1,79 @@
+# Design failures
+
+## gain_in and bpf
+
+### Filter upper corner low at the slow corners
+The first run of the bpf bench (schematic) had C1 = 5 Cu of plates alone. The upper corner came out at
+162 Hz at ss_hot and 164.5 Hz at ss_cold, against a lower limit of 165 Hz, and Q was 0.97 instead of 0.91.
+The cause is stage A's input capacitance. Its five wide units put 9.4 pF of gate capacitance on BP
+(1.87 pF each at tt), 13% on top of C1, which raises Q and lowers f0. The fix shrinks C1's plates so
+that C1 together with stage A's input is 5 Cu. The corners are then 61.6 to 78.9 Hz and 176 to 223 Hz
+over tt, ss_cold, ss_hot and ff_hot. If the wide unit's sizes change, C1 must follow.
+
+### Input noise over its budget
+The gain_in bench at tt (schematic) gives 10.7 uVrms input-referred for the input stage and 10.4 uVrms
+for the filter over 70 to 200 Hz, against budgets of 5.5 and 7 uVrms. The narrow unit's NMOS and PMOS
+mirrors (2 um by 10 um, weak inversion) carry about 85% of the noise power at 120 Hz, mostly flicker.
+This is not fixed yet. With a scratch sizing of the narrow unit (mirrors 2 um by 100 um, pair and
+diffusers twice as wide and twice as long) the same bench gives 5.9 and 6.8 uVrms at tt.
+
+### Both figures after the units were resized
+The narrow and wide units were resized after the two entries above were written. The wide unit's input is now
+0.50 pF, so BP carries 2.9 pF of unit inputs in all. The units' output mirrors now have their pole
+near 7 kHz, and their lag of 1.1 degrees a unit at 120 Hz sharpens the biquad (peak gain 1.035).
+C1's plates were set again from the bpf bench for Q = 0.91. The bpf corners are then 62.0 to 79.9 Hz and 176.8 to 225.1 Hz over the four corners and
+the crossings run outside CI. With the new mirrors (long strong-inversion composites) the gain_in
+bench gives 5.2 uVrms for the input stage and 6.0 uVrms for the filter at tt, and 5.7 and 6.5 uVrms
+at ss_hot, the worst corner, so the input stage is still 4% over its 5.5 uVrms share there.
+
+## ota_k and bias
+
+### Top cell netlist without parameters
+The xschem netlist of ota_k had no parameters on its `.subckt` line. xschem 3.4.7 writes only the
+pins there, and it also ignores `top_is_subckt` set in a netlist_options instance. The schematic
+now carries the `.subckt` line with its defaults and the `.ends` as header and end code, and the
+netlist rule checks both lines and the device count.
+
+### gm sweep carrying a wrong solution
+A gm sweep of the unit from -450 mV to +450 mV at ss_cold reported gm near zero at -400 mV. The
+first point's operating point failed, and the fallback left the sweep source at 0 V for several
+steps. The unit bench now sweeps outward from 0 V in both directions and withholds its figures
+when the swept node leaves its source values.
+
+### Wide unit out of headroom at ss_cold
+The first wide sizing (pair units 0.5u/100u, chain units 0.5u/280u) could not take one input at
+VREF + 200 mV at ss_cold 2.7 V. Its gm rose 34% because the tail ran out of source-drain voltage
+under a 1.2 V source-gate drop. The pair units are now 0.5u/25u and the chain units 0.5u/80u.
+
+### Distortion from slow mirrors
+Long strong-inversion mirrors of 1u width (1u/400u NMOS composites) cut the wide unit's noise but
+gave HD3 at 400 mV and 120 Hz of 0.78% at ss_cold (with 1u/50u pair units) and 0.44% (with the
+final pair), while its DC gm stayed within 1%. The mirror poles were in the low kHz, and their
+signal-dependent phase distorts. The mirrors are now the same W/L at 0.5u width (HD3 0.22%).
+
+## amp and cmp
+
+### Amplifier operating point fails with the servos at 10 pA
+The first amp bench (schematic, tt, earlier ota_k netlist) found no operating point: gmin stepping and
+source stepping both failed, in both ranges. The servos run on 10 pA, and the default gmin of 1 pS
+shunts a comparable current at their nodes. In the high range the three switched-off load units
+also leave their inner nodes with no DC path. The bench now sets gmin and abstol to 1e-15 and a
+1e15 ohm shunt on every node, and the operating point then converged. With the ota_k netlist that
+has series-composite mirrors, the operating point has not converged yet: gmin stepping ran for over
+9 minutes in each of three option sets and was stopped. This is open.
+
+### Amplifier output noise and bandwidth with the first wide unit
+With the first wide unit (gm 14 nS at 15 nA, about 1.9 pF a gate) the amp bench at tt gave 6.0 mVrms
+at AOUT over 1 Hz to 10 kHz against 2.3 mVrms, and 28.9 V/V at 120 Hz in the high range against
+40 V/V, with the upper corner at 107 Hz. The unit gates on OA and AOUT put both poles below the band,
+and stage A's units carried about 80% of the noise power (NMOS mirrors first, half of it flicker).
+Stage A's tail bias was raised to four times the reference, which gave 36.2 V/V, an upper corner of
+237 Hz and 4.5 mVrms. The wide unit has since been resized (gm 23 nS, 0.5 pF a gate, long mirrors),
+and the amp has not been run with it yet.
+
+### Comparator trip point read from a fast ramp
+At 1 mV/ms the cmp bench read the trip 2.2 mV above VTH. A DC sweep without the hysteresis branch
+put the first stage's balance at VTH within 0.1 mV. The error was the first stage slewing its output
+node with a small overdrive. The bench ramp is now 0.1 mV/ms, which reads the trip 0.5 mV above VTH.
+The same run showed 4.6 mV of hysteresis, under the 5 mV minimum, so the hysteresis current was raised
+by half. Trip minus release is now 6.2 mV at tt, 5.9 mV at ss_cold and 6.8 mV at ff_hot.
