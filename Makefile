@@ -29,7 +29,7 @@ noise: deps netlist
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 
 thd: deps netlist
-	signoff sim $(CONFIG) thd_$(RANGE) --corner $(CORNER) $(if $(AMP),--at amp=$(AMP))
+	signoff sim $(CONFIG) thd_$(RANGE) --corner $(CORNER) $(if $(AMP),--at peak=$(AMP))
 
 mc: deps netlist
 	signoff sim $(CONFIG) mc --samples 30

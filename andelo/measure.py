@@ -23,6 +23,16 @@ def thd_percent(time, value, frequency, start, periods, harmonics=9):
     return 100 * np.sqrt(np.sum(overtones ** 2)) / fundamental
 
 
+def fundamental(time, value, frequency, start, periods):
+    """Peak amplitude of `value` at `frequency`, over whole periods from `start`."""
+    stop = start + periods / frequency
+    if periods < 1 or start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise ValueError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    points = 256 * periods
+    grid = start + np.arange(points) * (stop - start) / points
+    return 2 * np.abs(np.fft.rfft(np.interp(grid, time, value))[periods]) / points
+
+
 def rising_edges(time, logic, threshold):
     """Times at which `logic` crosses `threshold` upwards, interpolated between samples."""
     above = logic > threshold

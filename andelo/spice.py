@@ -35,6 +35,34 @@ def corner_deck(body):
     ]) + "\n"
 
 
+def settled_nodesets(folder, range_level, settle=0.4):
+    """Node voltages of the channel after a power-up transient, as .nodeset lines for an operating point.
+
+    ngspice finds no operating point of the whole channel from scratch (its servo integrators run on
+    pA), but it does from the settled state of a power-up transient.
+    """
+    folder = Path(folder)
+    run("settle", corner_deck(f"""* power-up to the quiet state
+.param range_level={range_level}
+.include {BENCHES / 'threshold.spice'}
+Vsig ESIG VREF 0
+.control
+save v(aout)
+tran 50u {settle} 0 0.5m uic
+wrnodev settled.txt
+.endc"""), folder)
+    lines = (folder / "settled.txt").read_text().splitlines()
+    sets = [".nodeset" + line[3:] for line in lines if line.startswith(".ic ")]
+    if len(sets) < 10:
+        raise SimulationError(f"the power-up transient left {len(sets)} node voltages in settled.txt")
+    return "\n".join(sets)
+
+
+LINEAR = ".options rshunt=1e14 itl1=1000"
+"""For the operating point from nodesets: 10 fS from every node to ground holds the inner nodes of
+switched-off units, and the first Newton iterations may take long steps."""
+
+
 def run(name, deck, folder):
     """Run a deck in `folder`; return the log's text. Raise on any ngspice error or exit code."""
     folder = Path(folder)

@@ -1,7 +1,7 @@
 """tbn: the main function with noise, at one corner.
 
 A .noise run gives the noise density at AOUT from every device of the channel, front end and
-amplifier alike. Devices are silent in a transient, so a seeded Gaussian noise of that density is
+amplifier alike, at an operating point found from a settled power-up transient. Devices are silent in a transient, so a seeded Gaussian noise of that density is
 added in series with the threshold: the comparator sees AOUT - VTH, so this is the same as noise
 on AOUT. The train is six 300 uV beats then six 75 uV beats, high range; pulses are counted from
 300 ms, and the latency is the worst over the full beats.
@@ -14,7 +14,7 @@ import numpy as np
 
 from . import beats
 from .measure import band_rms, detections, gaussian_noise
-from .spice import SimulationError, corner_deck, run, setting
+from .spice import LINEAR, BENCHES, SimulationError, corner_deck, run, settled_nodesets, setting
 from .waveform import WaveformError, read_wrdata
 
 FULL, QUARTER, COUNT = 300e-6, 75e-6, 6
@@ -23,15 +23,18 @@ SEED = 20261222
 
 
 def noise_spectrum(folder):
-    log = run("tbn_noise", corner_deck("""* tbn: noise density at AOUT, high range
+    run("tbn_noise", corner_deck(f"""* tbn: noise density at AOUT, high range
 .param range_level=1
-.include {threshold}
+.include {BENCHES / 'threshold.spice'}
 Vsig ESIG VREF dc 0 ac 1
+{settled_nodesets(folder, 1)}
+{LINEAR}
 .control
+op
 noise v(aout,vref) Vsig dec 20 0.1 20k
 setplot noise1
 wrdata aout_noise.txt onoise_spectrum inoise_spectrum
-.endc""".format(threshold=Path(__file__).resolve().parent.parent / "benches" / "threshold.spice")), folder)
+.endc"""), folder)
     frequency, (output, inputs) = read_wrdata(Path(folder) / "aout_noise.txt", 2)
     return frequency, output, inputs
 
@@ -52,7 +55,7 @@ Vth VTH THN {{dth}}
 Vnoise THN MID {injected}
 .control
 save v(det) v(vdd)
-tran 50u {stop} 0 0.2m
+tran 50u {stop} 0 0.2m uic
 wrdata tbn.txt v(det) v(vdd)
 .endc"""), folder)
         time, (det, supply) = read_wrdata(folder / "tbn.txt", 2)

@@ -1,4 +1,4 @@
-* ac_hi: channel gain and corners, high range
-.param range_level=1
-.include ac.spice
+* ac_hi: channel gain at 120 Hz from a 200u peak sine, high range
+.param peak=200u range_level=1
+.include thd.spice
 .end

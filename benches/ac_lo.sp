@@ -1,4 +1,4 @@
-* ac_lo: channel gain and corners, low range
-.param range_level=0
-.include ac.spice
+* ac_lo: channel gain at 120 Hz from a 800u peak sine, low range
+.param peak=800u range_level=0
+.include thd.spice
 .end

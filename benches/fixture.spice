@@ -1,7 +1,7 @@
 * Andelo channel fixture: supplies, reference, bias, threshold, electrode and loads.
 * The deck sets range_level (1 high range, 0 low) and drives ESIG with a source Vsig from VREF.
 
-* supply: DC for .op, .ac and .noise; a 100 us ramp in transients
+* supply: DC for .op, .ac and .noise; a 100 us ramp in transients, which start from 0 V (uic)
 Vdd VDD 0 DC {vdd} PWL(0 0 100u {vdd})
 
 * mid-supply reference through 10 kOhm, decoupled on the board

@@ -1,4 +1,4 @@
 * tb8_lo: six beats of 8 mV, the largest event, low range
-.param amp=8m range_level=0
+.param peak=8m range_level=0
 .include beats.spice
 .end

@@ -1,4 +1,4 @@
 * tb_hi: six beats of 300 uV, high range
-.param amp=300u range_level=1
+.param peak=300u range_level=1
 .include beats.spice
 .end

@@ -1,4 +1,4 @@
 * tbq_hi: six quarter beats of 75 uV, high range
-.param amp=75u range_level=1
+.param peak=75u range_level=1
 .include beats.spice
 .end

@@ -1,4 +1,4 @@
 * tbq_lo: six quarter beats of 300 uV, low range
-.param amp=300u range_level=0
+.param peak=300u range_level=0
 .include beats.spice
 .end

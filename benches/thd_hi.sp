@@ -1,4 +1,4 @@
 * thd_hi: THD at AOUT for a 2 mV peak 120 Hz sine, high range
-.param amp=2m range_level=1
+.param peak=2m range_level=1
 .include thd.spice
 .end

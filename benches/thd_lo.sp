@@ -1,4 +1,4 @@
 * thd_lo: THD at AOUT for an 8 mV peak 120 Hz sine, low range
-.param amp=8m range_level=0
+.param peak=8m range_level=0
 .include thd.spice
 .end

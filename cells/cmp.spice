@@ -31,6 +31,10 @@ XHS HYS IREF VDD VDD sg13_hv_pmos w=1.5u l=100u
 XHW D FIRST HYS HYS sg13_hv_pmos w=1u l=2u
 XHD VSS DET HYS HYS sg13_hv_pmos w=1u l=2u
 
+* first stage output: 96 fF slows the regenerative edge of the hysteresis loop to a few us, so the
+* transient can follow it (ngspice stalled at each DET edge without it)
+XCX X VSS cap_cmim w=8u l=8u
+
 * second stage: twice the mirror's W/L against twice its current, for no systematic offset
 XS2 Y X VSS VSS sg13_hv_nmos w=10u l=5u
 XL2 Y IREF VDD VDD sg13_hv_pmos w=2u l=10u

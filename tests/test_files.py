@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from andelo import beats, post
-from andelo.mc import beat_peak, trip_point
+from andelo import mc
 from andelo.spice import SimulationError, printed
 from andelo.waveform import WaveformError, read_wrdata
 
@@ -44,41 +44,62 @@ def test_post_detect_prints_figures(tmp_path, capsys):
     assert float(out.split("latency_ms = ")[1]) == pytest.approx(5.0, abs=0.2)
 
 
-def test_post_thd_prints_figure(tmp_path, capsys):
+def sine_file(tmp_path, gain, phase=0.0):
     time = np.linspace(0, 0.4, 40001)
-    out = 1.5 + 0.4 * np.sin(2 * np.pi * 120 * time) + 0.002 * np.sin(2 * np.pi * 360 * time)
-    path = tmp_path / "thd.txt"
-    np.savetxt(path, np.column_stack([time, np.full_like(time, 1.5), time, out]))
-    assert post.main(["thd", str(path), "--frequency", "120", "--start", "0.35", "--periods", "6"]) == 0
+    source = 1.5 + 0.002 * np.sin(2 * np.pi * 120 * time)
+    out = 1.5 + gain * 0.002 * np.sin(2 * np.pi * 120 * time + phase) + 0.002 * np.sin(2 * np.pi * 360 * time)
+    path = tmp_path / "sine.txt"
+    np.savetxt(path, np.column_stack([time, np.full_like(time, 1.5), time, out, time, source]))
+    return path
+
+
+def test_post_thd_prints_figure(tmp_path, capsys):
+    assert post.main(["thd", str(sine_file(tmp_path, 200)), "--frequency", "120", "--start", "0.35", "--periods", "6"]) == 0
     assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(0.5, rel=0.02)
 
 
-def test_beat_peak_follows_gain_and_sign():
-    frequency = np.geomspace(0.01, 1e4, 400)
-    flat = np.ones_like(frequency, dtype=complex)
-    assert beat_peak(frequency, flat) == pytest.approx(1.0, rel=0.01)
-    assert beat_peak(frequency, 200 * flat) == pytest.approx(200, rel=0.01)
-    assert beat_peak(frequency, -flat) < 0.05
+@pytest.mark.parametrize("gain, phase", [(200, 0.0), (50, 2.0), (100, -1.0)])
+def test_post_gain_prints_figure(tmp_path, capsys, gain, phase):
+    path = sine_file(tmp_path, gain, phase)
+    assert post.main(["gain", str(path), "--frequency", "120", "--start", "0.35", "--periods", "6"]) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(gain, rel=1e-3)
 
 
-def test_beat_peak_of_a_lowpass_is_lower():
-    frequency = np.geomspace(0.01, 1e4, 400)
-    lowpass = 1 / (1 + 1j * frequency / 50)
-    assert 0.3 < beat_peak(frequency, lowpass) < 0.95
+def test_post_sine_needs_three_vectors(capsys):
+    assert post.main(["gain", str(CASES / "one_vector.txt"), "--frequency", "120", "--start", "0.35", "--periods", "6"]) == 1
 
 
-def test_trip_point_on_falling_sweep():
-    sweep = np.linspace(0.035, -0.015, 251)
-    det = np.where(sweep < 0.0121, 3.0, 0.0)
-    assert trip_point(sweep, det, np.full_like(sweep, 3.0)) == pytest.approx(0.012, abs=2e-4)
+def mc_run(gain=100.0, rest=0.5e-3, trip=0.0013, probe_shift=0.0):
+    time = np.arange(0, 0.75, 1e-4)
+    mid = np.full_like(time, 1.5)
+    aout = 1.5 + rest + gain * beats.waveform(time, mc.PROBE, mc.RISE, onset=0.35 + probe_shift) * 0.45
+    start, stop, high, low = mc.SWEEP
+    vth = np.where(time < start, high, high + (low - high) * (time - start) / (stop - start))
+    det = np.where((time >= start) & (vth < trip), 3.0, 0.0)
+    return time, aout, mid, det, np.full_like(time, 3.0)
 
 
-def test_trip_point_needs_a_switch():
-    sweep = np.linspace(0.035, -0.015, 251)
-    with pytest.raises(SimulationError):
-        trip_point(sweep, np.zeros_like(sweep), np.full_like(sweep, 3.0))
-    with pytest.raises(SimulationError):
-        trip_point(sweep, np.full_like(sweep, 3.0), np.full_like(sweep, 3.0))
+def test_mc_threshold_from_known_run():
+    threshold, gain, rest, offset = mc.measure_sample(*mc_run(), dth=0.014)
+    assert gain == pytest.approx(45.0, rel=0.01)
+    assert rest == pytest.approx(0.5e-3, abs=1e-6)
+    assert offset == pytest.approx(0.5e-3 - 0.0013, abs=1e-4)
+    assert threshold == pytest.approx((0.014 - 0.0013) / 45.0, rel=0.02)
+
+
+def test_mc_threshold_grows_with_a_later_trip():
+    early = mc.measure_sample(*mc_run(trip=0.0110), dth=0.014)[0]
+    late = mc.measure_sample(*mc_run(trip=-0.0080), dth=0.014)[0]
+    assert late > early
+    assert early == pytest.approx((0.014 - 0.011) / 45.0, rel=0.03)
+
+
+def test_mc_needs_a_switch():
+    time, aout, mid, det, supply = mc_run()
+    with pytest.raises(WaveformError):
+        mc.measure_sample(time, aout, mid, np.zeros_like(det), supply, dth=0.014)
+    with pytest.raises(WaveformError):
+        mc.measure_sample(time, aout, mid, np.full_like(det, 3.0), supply, dth=0.014)
 
 
 def test_printed_value():

@@ -29,10 +29,11 @@ at ss_hot, the worst corner, so the input stage is still 4% over its 5.5 uVrms s
 ## ota_k and bias
 
 ### Top cell netlist without parameters
-The xschem netlist of ota_k had no parameters on its `.subckt` line. xschem 3.4.7 writes only the
-pins there, and it also ignores `top_is_subckt` set in a netlist_options instance. The schematic
-now carries the `.subckt` line with its defaults and the `.ends` as header and end code, and the
-netlist rule checks both lines and the device count.
+The xschem netlist of ota_k had no parameters on its `.subckt` line: xschem 3.4.7 writes only the
+pins on a top cell's line. A first fix wrote the line as header code in the schematic, but the
+sign-off tool then read the commented top cell as a second definition of ota_k. The unit is now
+netlisted as the one child of cells/ota_k/ota_k_netlist.sch, where xschem takes the parameters from
+the symbol's template, and the netlist rule checks the line and the device count.
 
 ### gm sweep carrying a wrong solution
 A gm sweep of the unit from -450 mV to +450 mV at ss_cold reported gm near zero at -400 mV. The
@@ -77,3 +78,43 @@ put the first stage's balance at VTH within 0.1 mV. The error was the first stag
 node with a small overdrive. The bench ramp is now 0.1 mV/ms, which reads the trip 0.5 mV above VTH.
 The same run showed 4.6 mV of hysteresis, under the 5 mV minimum, so the hysteresis current was raised
 by half. Trip minus release is now 6.2 mV at tt, 5.9 mV at ss_cold and 6.8 mV at ff_hot.
+
+## Channel simulation
+
+### Transient stalls at power-up
+Every chain bench first stopped at power-up with 'timestep too small' (trouble at VREF or VB), as
+soon as the bias current began to flow. Smaller cases isolated the devices: PMOS devices sitting at
+a drain-source voltage near zero with their well on VDD while they carry almost no current, that is
+the diffuser chains (series composites with inner nodes), the input pair composites of a unit with
+both inputs on VREF, the bias tree's 8-series servo string and the comparator's hysteresis steering
+pair. The fixes: each diffuser is one long device, the pair composites and diffusers sit in wells on
+their own sources (A or B), as do the servo pairs, the bias string and the steering pair, and the
+chain benches add 0.2 fF from every node to ground (ngspice option cshunt) and decouple the bench's
+VREF with 1 nF. With those, tb_hi runs at tt (6 pulses, 2.7 ms latency).
+
+### Transient stalls at each DET edge
+The THD and mismatch runs, where DET switches while the amplifier swings, stopped with 'timestep
+too small' at the first DET edge: the comparator's first-stage output X fell by 0.9 V within one
+step as the hysteresis loop regenerated. A 96 fF cap_cmim on X slows that edge to a few us, and the
+runs go through (checked on thd_hi at tt).
+
+### No operating point for the whole channel
+ngspice finds no DC operating point of the whole channel from scratch: gmin and source stepping
+fail after minutes, with or without nodesets on the servo nodes. The servo integrators run on 20 pA
+and the switched-off load units have inner nodes with no DC path. The small-signal benches (noise,
+and the .ac figures in it) take their operating point from nodesets written at the end of a
+settled power-up transient, with 10 fS from every node to ground (option rshunt); this converges in
+seconds. The gain rows are taken from a 120 Hz transient, and mc measures each sample by transient.
+
+### A deck parameter named like a subcircuit
+The detection decks first named the beat's peak `amp`; ngspice then reported the parameter as
+undefined, because `amp` is also a subcircuit. The parameter is now `peak`.
+
+### Models inside included files
+`.lib` lines inside an included file were not found by ngspice. The chain decks hold no model
+lines: the sign-off tool supplies the corner's models, and `make tb` and the other targets run the
+benches through it.
+
+### Threshold sweep on the wrong side
+The first mismatch bench lowered VTH from 24 mV to 4 mV above MID, which never reaches AOUT's rest,
+so DET never switched and every sample failed. The sweep now runs from 12 mV above to 12 mV below.
