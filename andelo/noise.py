@@ -1,7 +1,7 @@
 """noise: input-referred noise over 70 to 200 Hz and AOUT noise over the whole band, high range.
 
 The operating point comes from a settled power-up transient (see spice.settled_nodesets). The same
-run gives the channel's small-signal gain and -3 dB corners, for the datasheet.
+run gives the channel's small-signal gain at 120 Hz, for the datasheet.
 """
 
 import sys
@@ -27,16 +27,12 @@ op
 ac dec 40 1 10k
 let response = mag(v(aout) - v(vref))
 meas ac chain_gain find response at=120
-meas ac chain_peak max response
-let corner = chain_peak/sqrt(2)
-meas ac chain_f_lo_hz when response=corner rise=1
-meas ac chain_f_hi_hz when response=corner fall=last
 noise v(aout,vref) Vsig dec 50 0.1 10k
 setplot noise1
 wrdata noise.txt onoise_spectrum inoise_spectrum
 .endc"""), folder)
         frequency, (output, inputs) = read_wrdata(folder / "noise.txt", 2)
-        figures = {name: printed(log, name) for name in ("chain_gain", "chain_f_lo_hz", "chain_f_hi_hz")}
+        figures = {name: printed(log, name) for name in ("chain_gain",)}
     except (SimulationError, WaveformError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -84,7 +84,7 @@ the last CI run took CI_TIME.
 
 The chain benches feed the electrode through the locked source resistance and start every
 transient from a 100 us supply ramp. ngspice finds no DC operating point for the whole channel from
-scratch (docs/failures.md), so the small-signal figures (noise, and the chain's .ac gain and corners
+scratch (docs/failures.md), so the small-signal figures (noise, and the chain's .ac gain at 120 Hz
 printed beside it) use an operating point started from the state at the end of a settled power-up
 transient. The gain rows (ac_hi, ac_lo) are taken from a 120 Hz transient. tbn takes the noise
 density at AOUT from a .noise run at the corner (every device of the channel, front end and

@@ -118,3 +118,10 @@ benches through it.
 ### Threshold sweep on the wrong side
 The first mismatch bench lowered VTH from 24 mV to 4 mV above MID, which never reaches AOUT's rest,
 so DET never switched and every sample failed. The sweep now runs from 12 mV above to 12 mV below.
+
+### Linearity lost with the wells on the sources
+After the pair composites and diffusers moved into wells on their own sources, the unit bench at tt
+gives the wide unit 12% less gm at 400 mV (20% at ss_cold) and HD3 of 0.59% at 400 mV (0.96% at
+ss_cold), against 1% and 0.19% before; the narrow unit is down 6% at 60 mV. The diffuser ratios had
+been chosen with the body effect of wells on VDD. Not fixed yet: the ratios are to be re-chosen for
+the new wells, and the THD rows stay on the pending list until then.
