@@ -43,12 +43,14 @@ def main():
     folder = Path(setting("DIR"))
     try:
         frequency, output, inputs = noise_spectrum(folder)
+        output_rms = band_rms(frequency, output, frequency[0], frequency[-1])
+        input_rms = band_rms(frequency, inputs, 70, 200)
         stop = beats.FIRST + beats.PERIOD * 2 * COUNT
         samples = int(stop * RATE) + 1
         noise = gaussian_noise(frequency, output, RATE, samples, SEED)
         train = beats.pwl(beats.pwl_points([FULL] * COUNT + [QUARTER] * COUNT))
         injected = beats.pwl(list(zip(np.arange(samples) / RATE, noise)))
-        log = run("tbn_tran", corner_deck(f"""* tbn: beats with noise at the threshold, high range
+        run("tbn_tran", corner_deck(f"""* tbn: beats with noise at the threshold, high range
 .param range_level=1
 Vsig ESIG VREF {train}
 Vth VTH THN {{dth}}
@@ -59,13 +61,13 @@ tran 50u {stop} 0 0.2m uic
 wrdata tbn.txt v(det) v(vdd)
 .endc"""), folder)
         time, (det, supply) = read_wrdata(folder / "tbn.txt", 2)
-    except (SimulationError, WaveformError) as error:
+    except (SimulationError, WaveformError, ValueError) as error:
         print(f"tbn: {error}", file=sys.stderr)
         return 1
     pulses, latency = detections(time, det / supply, 0.5, beats.onsets(COUNT), beats.PERIOD, 0.3)
-    print(f"aout_noise_mvrms = {band_rms(frequency, output, 0.1, 20e3) * 1e3:.6g}")
+    print(f"aout_noise_mvrms = {output_rms * 1e3:.6g}")
     print(f"injected_mvrms = {np.std(noise) * 1e3:.6g}")
-    print(f"input_noise_uvrms = {band_rms(frequency, inputs, 70, 200) * 1e6:.6g}")
+    print(f"input_noise_uvrms = {input_rms * 1e6:.6g}")
     print(f"pulses = {pulses}")
     print(f"latency_ms = {latency * 1e3:.6g}")
     return 0

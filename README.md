@@ -24,11 +24,43 @@ in [docs/unit.md](docs/unit.md).
 
 The table holds every row of the specification and the project's own rows, from the schematic
 (no block is drawn yet), each at every locked corner that its row names. The figures come from
-`signoff run signoff/andelo.toml` (run of 2026-12-22, the same run as CI's), except where a cell
-says otherwise. "pending" means the row is on the list of open items, signoff/pending, with its
-reason.
+one run of `signoff run signoff/andelo.toml` on 2026-12-22, on schematic netlists, except where
+the text says otherwise. "pending" means the row is on the list of open items, signoff/pending, with its
+reason. The first-cut channel detects at tt, ss_cold and ss_hot in both ranges; the gain, THD,
+mismatch and AOUT noise rows and the fast corner are open.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| gain_hi, midband gain at 120 Hz, high range (V/V) | 170 to 230 | stops | stops | 217.6 | stops | pending |
+| gain_lo, midband gain at 120 Hz, low range (V/V) | 42.5 to 57.5 | stops | 59.4 | 58.9 | 60.9 | pending |
+| f_lo, filter lower corner (Hz), schematic | 55 to 85 | 74.6 | 67.4 | 66.9 | 83.0 | met on the schematic; layout pending |
+| f_hi, filter upper corner (Hz), schematic | 165 to 245 | 212.4 | 192.8 | 191.5 | 235.2 | met on the schematic; layout pending |
+| thd_hi, 2 mV peak, high range (%) | at most 1 | stops | stops | 1.50 | 1.08 | pending |
+| thd_lo, 8 mV peak, low range (%) | at most 1 | 8.95 | stops | 4.21 | stops | pending |
+| noise, input-referred 70 to 200 Hz (uVrms) | at most 20 | 8.1 | 7.7 | 8.8 | wrong op | pending |
+| det_hi_pulses, six 300 uV beats | 6 | 6 | 6 | 6 | 4 | pending |
+| det_hi_latency (ms) | at most 8 | 3.20 | 3.15 | 3.29 | 250 | pending |
+| det_hi_quarter, six 75 uV beats | 0 | 0 | 0 | 0 | 0 | met |
+| det_lo_pulses, six 1.2 mV beats | 6 | 6 | 6 | 6 | 6 | met |
+| det_lo_latency (ms) | at most 8 | 2.95 | 2.94 | 3.09 | 3.56 | met |
+| det_lo_quarter, six 300 uV beats | 0 | 0 | 0 | 0 | 0 | met |
+| det_noisy_pulses, with noise, tt | 6 | TBN_P | | | | TBN_S |
+| det_noisy_latency, with noise, tt (ms) | at most 8 | TBN_L | | | | TBN_S |
+| thr_spread, threshold sigma, 30 samples (uV) | at most 20 | not measured | | | | pending |
+| idd_hi, quiet supply current, tt (uA) | at most 2 | 1.43 | | | | met |
+| idd_lo, quiet supply current, tt (uA) | at most 2 | 1.52 | | | | met |
+| stability (deg) | at least 60 | no bench | | | | pending |
+| startup (ms) | at most 300 | no bench | | | | pending |
+| model_gain (dB) | at most 0.5 | no bench | | | | pending |
+| det_lo_largest, six 8 mV beats, low range (project) | 6 | 6 | 6 | 6 | 6 | met |
+| aout_noise, AOUT 0.1 Hz to 10 kHz (mVrms, project) | at most 2.3 | 3.10 | 2.90 | 3.27 | not measured | pending |
+| mc_confirm, beats at 1.1 and 0.9 times the threshold (project) | 1 | not measured | | | | pending |
+
+"stops" means that ngspice stopped that run with 'timestep too small' (see docs/failures.md and
+the pending list); "wrong op" means that the operating point at ff_hot landed in a dead state.
+The channel's small-signal gain from the .ac in the noise bench is 223.0 V/V at tt, 218.9 at
+ss_cold and 217.8 at ss_hot. The stretch rows are missed: idd 1.43 and 1.52 uA against 1 uA,
+and THD as above against 0.3%.
 
 Stretch rows (supply current at most 1 uA, THD at most 0.3%) gate nothing; they are printed by the
 same run.
