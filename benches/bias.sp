@@ -1,5 +1,5 @@
 * bias tree bench: each reference into a block-style PMOS diode, and the tree's own supply current
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .param vdd=3.0 ibias=20n
 
 .include ../cells/bias.spice

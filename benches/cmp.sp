@@ -1,7 +1,7 @@
 * Andelo comparator: trip and release points, supply current, DET edges
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../cells/cmp.spice
 .param vdd=3.0 ibias=20n dth=0.014 rsrc=20k
 .param ramp=0.024

@@ -1,5 +1,5 @@
 * ota_k unit bench: gm, flatness, HD3, noise and idle current of ota_narrow and ota_wide
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .param vdd=3.0 ibias=20n
 * block reference of gain_in and amp, which follows ibias
 .param itail={0.75*ibias}

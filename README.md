@@ -85,6 +85,11 @@ line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fail
 pending list. CI (`.ci/run`) installs what it uses, runs `make check` and prints its own wall time;
 the last CI run took CI_TIME.
 
+The block benches (benches/unit.sp, bias.sp, gain_in.sp, amp.sp, cmp.sp) hold their own typical
+models and run by hand from benches/:
+`PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice ngspice -b unit.sp`.
+The figures that docs/unit.md and docs/failures.md quote from them name the sizing they were run on.
+
 ## Files
 
 | path | what |
