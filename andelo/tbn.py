@@ -18,7 +18,7 @@ from .spice import LINEAR, BENCHES, SimulationError, corner_deck, run, settled_n
 from .waveform import WaveformError, read_wrdata
 
 FULL, QUARTER, COUNT = 300e-6, 75e-6, 6
-RATE = 10e3
+RATE = 4e3
 SEED = 20261222
 
 
@@ -57,7 +57,7 @@ Vth VTH THN {{dth}}
 Vnoise THN MID {injected}
 .control
 save v(det) v(vdd)
-tran 50u {stop} 0 0.2m uic
+tran 50u {stop} 0 0.5m uic
 wrdata tbn.txt v(det) v(vdd)
 .endc"""), folder)
         time, (det, supply) = read_wrdata(folder / "tbn.txt", 2)
