@@ -125,7 +125,7 @@ scratch (docs/failures.md), so the small-signal figures (noise, and the chain's 
 printed beside it) use an operating point started from the state at the end of a settled power-up
 transient. The gain rows (ac_hi, ac_lo) are taken from a 120 Hz transient. tbn takes the noise
 density at AOUT from a .noise run at the corner (every device of the channel, front end and
-amplifier) and adds a seeded Gaussian noise of that density in series with VTH, which is the same
-as noise on AOUT for the comparator. mc measures each mismatch sample by one transient (AOUT's
+amplifier) and adds a seeded Gaussian noise of that density, sampled at 4 kHz, in series with
+VTH, which is the same as noise on AOUT for the comparator. mc measures each mismatch sample by one transient (AOUT's
 rest, the peak of a known beat, the trip point under a slow VTH sweep) and confirms the threshold
 with beats of 1.1 and 0.9 times it.
