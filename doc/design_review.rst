@@ -59,7 +59,8 @@ still fails; each open case is also on the pending list (signoff/pending).
      - Medium
      - mc from .op, .ac and a comparator sweep per sample with one short confirming transient;
        only matched devices fragmented; 0.5 ms maximum step between beats.
-     - .ci/run prints its wall time; the README records it.
+     - .ci/run prints its wall time. Open: the spec check of one whole run took 51 minutes on 8
+       cores, over the 30-minute aim (mc and tbn are the longest).
    * - R7
      - The beat peak factor left out the servo high-passes, overstating detection margins by
        about 10%.

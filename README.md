@@ -83,7 +83,8 @@ yet and say so. The Python package needs numpy, scipy, control, matplotlib and p
 The project needs `signoff`, the sign-off tool of this workplace (`signoff help`). Only its last
 line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list. CI (`.ci/run`) installs what it uses, runs `make check` and prints its own wall time;
-the last CI run took CI_TIME.
+no run of it on a clean clone had finished when this README was written; the spec check of
+one whole `signoff run signoff/andelo.toml` took 51 minutes on 8 cores, over the 30-minute aim.
 
 The block benches (benches/unit.sp, bias.sp, gain_in.sp, amp.sp, cmp.sp) hold their own typical
 models and run by hand from benches/:
