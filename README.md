@@ -44,8 +44,8 @@ mismatch and AOUT noise rows and the fast corner are open.
 | det_lo_pulses, six 1.2 mV beats | 6 | 6 | 6 | 6 | 6 | met |
 | det_lo_latency (ms) | at most 8 | 2.95 | 2.94 | 3.09 | 3.56 | met |
 | det_lo_quarter, six 300 uV beats | 0 | 0 | 0 | 0 | 0 | met |
-| det_noisy_pulses, with noise, tt | 6 | TBN_P | | | | TBN_S |
-| det_noisy_latency, with noise, tt (ms) | at most 8 | TBN_L | | | | TBN_S |
+| det_noisy_pulses, with noise, tt | 6 | not measured | | | | pending |
+| det_noisy_latency, with noise, tt (ms) | at most 8 | not measured | | | | pending |
 | thr_spread, threshold sigma, 30 samples (uV) | at most 20 | not measured | | | | pending |
 | idd_hi, quiet supply current, tt (uA) | at most 2 | 1.43 | | | | met |
 | idd_lo, quiet supply current, tt (uA) | at most 2 | 1.52 | | | | met |
