@@ -52,7 +52,7 @@ still fails; each open case is also on the pending list (signoff/pending).
        raises the trip point.
      - High
      - Noise target 9 uVrms; hysteresis wholly below VTH (trip at VTH, release 5 to 9 mV lower).
-     - Rows det_noisy_pulses and det_noisy_latency (bench tbn); the comparator bench
+     - Rows det_noisy_pulses and det_noisy_latency (bench tbn): 6 pulses, 3.1 ms at tt; the comparator bench
        (benches/cmp.sp) gives trip 14.5 mV and release 8.3 mV above VREF at tt.
    * - R6
      - Near 800 PSP devices and mc by transient bisection take CI near 52 minutes.

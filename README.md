@@ -25,7 +25,8 @@ in [docs/unit.md](docs/unit.md).
 The table holds every row of the specification and the project's own rows, from the schematic
 (no block is drawn yet), each at every locked corner that its row names. The figures come from
 one run of `signoff run signoff/andelo.toml` on 2026-12-22, on schematic netlists, except where
-the text says otherwise. "pending" means the row is on the list of open items, signoff/pending, with its
+the text says otherwise; the two noisy detection rows come from `signoff sim signoff/andelo.toml
+tbn` at tt on the same commit (2.85 mVrms injected at the threshold). "pending" means the row is on the list of open items, signoff/pending, with its
 reason. The first-cut channel detects at tt, ss_cold and ss_hot in both ranges; the gain, THD,
 mismatch and AOUT noise rows and the fast corner are open.
 
@@ -44,8 +45,8 @@ mismatch and AOUT noise rows and the fast corner are open.
 | det_lo_pulses, six 1.2 mV beats | 6 | 6 | 6 | 6 | 6 | met |
 | det_lo_latency (ms) | at most 8 | 2.95 | 2.94 | 3.09 | 3.56 | met |
 | det_lo_quarter, six 300 uV beats | 0 | 0 | 0 | 0 | 0 | met |
-| det_noisy_pulses, with noise, tt | 6 | not measured | | | | pending |
-| det_noisy_latency, with noise, tt (ms) | at most 8 | not measured | | | | pending |
+| det_noisy_pulses, with noise, tt | 6 | 6 | | | | met |
+| det_noisy_latency, with noise, tt (ms) | at most 8 | 3.10 | | | | met |
 | thr_spread, threshold sigma, 30 samples (uV) | at most 20 | not measured | | | | pending |
 | idd_hi, quiet supply current, tt (uA) | at most 2 | 1.43 | | | | met |
 | idd_lo, quiet supply current, tt (uA) | at most 2 | 1.52 | | | | met |
