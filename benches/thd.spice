@@ -1,6 +1,6 @@
-* 120 Hz sine of peak {peak} on the electrode from 100 ms; figures over 6 periods from 350 ms
+* 120 Hz sine of peak {peak} on the electrode from 100 ms, threshold parked at VREF + 0.6 V; figures over 6 periods from 350 ms
 .include channel.spice
-.include threshold.spice
+.include threshold_parked.spice
 Vsig ESIG VREF SIN(0 {peak} 120 0.1)
 
 .control

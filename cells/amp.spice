@@ -1,5 +1,4 @@
 * Andelo amplifier: two OTA-ratio stages, each with its own DC servo
-.include units.spice
 
 .subckt amp IN AOUT RANGE RANGEB VREF IREF ISRVA ISRVB VDD VSS
 

@@ -1,7 +1,5 @@
 * Input stage: 5 V/V by unit count
 
-.include units.spice
-
 .subckt gain_in ELP ELN OUT VREF IREF VDD VSS
 
 * EMI filter

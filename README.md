@@ -18,7 +18,7 @@ Every transconductor is one unit, `ota_k`, a Krummenacher OTA with a symmetric d
 devices from source to source, gated by the two inputs). It comes in two sizings: narrow (weak
 inversion, for gain_in and the filter) and wide (moderate inversion, for the amplifier, whose
 nodes swing up to 400 mV). Gains are ratios of unit counts. The unit and its figures are described
-in [docs/unit.md](docs/unit.md).
+in [doc/unit.md](doc/unit.md).
 
 ## Results
 
@@ -57,7 +57,7 @@ mismatch and AOUT noise rows and the fast corner are open.
 | aout_noise, AOUT 0.1 Hz to 10 kHz (mVrms, project) | at most 2.3 | 3.10 | 2.90 | 3.27 | not measured | pending |
 | mc_confirm, beats at 1.1 and 0.9 times the threshold (project) | 1 | not measured | | | | pending |
 
-"stops" means that ngspice stopped that run with 'timestep too small' (see docs/failures.md and
+"stops" means that ngspice stopped that run with 'timestep too small' (see doc/failures.md and
 the pending list); "wrong op" means that the operating point at ff_hot landed in a dead state.
 The channel's small-signal gain from the .ac in the noise bench is 223.0 V/V at tt, 218.9 at
 ss_cold and 217.8 at ss_hot. The stretch rows are missed: idd 1.43 and 1.52 uA against 1 uA,
@@ -90,7 +90,7 @@ one whole `signoff run signoff/andelo.toml` took 51 minutes on 8 cores, over the
 The block benches (benches/unit.sp, bias.sp, gain_in.sp, amp.sp, cmp.sp) hold their own typical
 models and run by hand from benches/:
 `PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice ngspice -b unit.sp`.
-The figures that docs/unit.md and docs/failures.md quote from them name the sizing they were run on.
+The figures that doc/unit.md and doc/failures.md quote from them name the sizing they were run on.
 
 ## Files
 
@@ -103,7 +103,7 @@ The figures that docs/unit.md and docs/failures.md quote from them name the sizi
 | andelo/ | Python: measurements (THD, gain, pulses and latency, noise) and the command benches noise, tbn and mc |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, their inputs (tests/cases) and the planted fault (tests/faults) |
-| docs/failures.md | each design failure met while building, with its cause and fix |
+| doc/failures.md | each design failure met while building, with its cause and fix |
 | doc/design_review.rst | the design review of the plan, with the cover of each case |
 
 ## Pins
@@ -123,7 +123,7 @@ The figures that docs/unit.md and docs/failures.md quote from them name the sizi
 
 The chain benches feed the electrode through the locked source resistance and start every
 transient from a 100 us supply ramp. ngspice finds no DC operating point for the whole channel from
-scratch (docs/failures.md), so the small-signal figures (noise, and the chain's .ac gain at 120 Hz
+scratch (doc/failures.md), so the small-signal figures (noise, and the chain's .ac gain at 120 Hz
 printed beside it) use an operating point started from the state at the end of a settled power-up
 transient. The gain rows (ac_hi, ac_lo) are taken from a 120 Hz transient. tbn takes the noise
 density at AOUT from a .noise run at the corner (every device of the channel, front end and
