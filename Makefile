@@ -34,16 +34,34 @@ thd: deps netlist
 mc: deps netlist
 	signoff sim $(CONFIG) mc --samples 30
 
-model layout pex:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
+
+# The drawn filter core. Magic exits 0 on a script error, so the GDS is checked.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/gds/bpf_core.gds
+build/gds/bpf_core.gds: layout/bpf_core.tcl
+	rm -f $@
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bpf_core.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	! grep -i 'error' build/layout.log
+	test -s $@
+
+pex: layout netlist
+	signoff run signoff/bpf_core.toml
+
+# Picture for the docs (committed)
+doc/layout.png: build/gds/bpf_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 # Unit tests of the project's own measurement code
 test: deps
 	$(PYTHON) -m pytest -q tests
 
 # Everything CI runs: build, tests, then each sign-off configuration whole
-check: netlist test
+check: netlist layout test
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

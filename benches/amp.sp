@@ -2,7 +2,6 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include ../build/cells/ota_k.spice
 .include ../cells/units.spice
 .include ../cells/amp.spice
 .param vdd=3.0 ibias=20n dth=0.014 rsrc=20k

@@ -3,7 +3,6 @@ bpf: biquad corners, driven by the input stage and loaded by stage A
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include ../build/cells/ota_k.spice
 .include ../cells/units.spice
 .include ../cells/gain_in.spice
 .include ../cells/bpf.spice

@@ -3,7 +3,6 @@ gain_in: gain and input-referred noise of the input stage, loaded by the filter
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include ../build/cells/ota_k.spice
 .include ../cells/units.spice
 .include ../cells/gain_in.spice
 .include ../cells/bpf.spice

@@ -6,7 +6,6 @@
 * tail unit of units.spice, for the VB diodes
 .param wtail=2u ltail=10u
 
-.include ../build/cells/ota_k.spice
 .include ../cells/units.spice
 
 * supplies and reference

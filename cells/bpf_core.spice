@@ -1,5 +1,7 @@
 * Biquad core: the four filter units and their tail bias
 
+.include units.spice
+
 .subckt bpf_core IN BP LP VREF IREF VDD VSS
 
 * tail bias

@@ -1,4 +1,5 @@
 * Two sizings of the ota_k unit. Every block instantiates one of these, never ota_k itself.
+.include ../build/cells/ota_k.spice
 * Both use the same mirrors: long strong-inversion composites at minimum width (NMOS 4 x 0.5u/50u,
 * PMOS 2 x 0.5u/50u). Long keeps their current noise under the pair's; narrow keeps their gate
 * capacitance small, since a mirror pole near 120 Hz shows up as distortion long before it shows
