@@ -46,19 +46,24 @@ XC2 ICMP NREF VSS VSS sg13_hv_nmos w=1u l=40u
 XC3 ICMP NREF VSS VSS sg13_hv_nmos w=1u l=40u
 XC4 ICMP NREF VSS VSS sg13_hv_nmos w=1u l=40u
 
-* servo division, first step: an 8-series PMOS string, 1/8 unit, 625 pA
-* Each device sits in its own well on its source: with the wells on VDD the transient stalls
-* at power-up, when the string carries no current yet.
-XS1a S11 IBIAS VDD VDD sg13_hv_pmos w=1u l=20u
-XS1b S12 IBIAS S11 S11 sg13_hv_pmos w=1u l=20u
-XS1c S13 IBIAS S12 S12 sg13_hv_pmos w=1u l=20u
-XS1d S14 IBIAS S13 S13 sg13_hv_pmos w=1u l=20u
-XS1e S15 IBIAS S14 S14 sg13_hv_pmos w=1u l=20u
-XS1f S16 IBIAS S15 S15 sg13_hv_pmos w=1u l=20u
-XS1g S17 IBIAS S16 S16 sg13_hv_pmos w=1u l=20u
-XS1h SREF IBIAS S17 S17 sg13_hv_pmos w=1u l=20u
+* servo division, first step: an 8-series NMOS string, 1/8 unit, 625 pA, into a PMOS diode
+* The NMOS strings share the substrate as their body, so a string of N is exactly one device
+* of N times the length. PMOS strings with each well on its own source divide by about 5.8
+* instead of 8, and with the wells on VDD their inner nodes float at power-up.
+XS1a SP NREF S11 VSS sg13_hv_nmos w=1u l=40u
+XS1b S11 NREF S12 VSS sg13_hv_nmos w=1u l=40u
+XS1c S12 NREF S13 VSS sg13_hv_nmos w=1u l=40u
+XS1d S13 NREF S14 VSS sg13_hv_nmos w=1u l=40u
+XS1e S14 NREF S15 VSS sg13_hv_nmos w=1u l=40u
+XS1f S15 NREF S16 VSS sg13_hv_nmos w=1u l=40u
+XS1g S16 NREF S17 VSS sg13_hv_nmos w=1u l=40u
+XS1h S17 NREF VSS VSS sg13_hv_nmos w=1u l=40u
+XSP1 SP SP VDD VDD sg13_hv_pmos w=1u l=20u
 
-* second step: diode of 4 parallel units against 8-series strings, 1/32, 20 pA
+* copy, 1:1
+XSP2 SREF SP VDD VDD sg13_hv_pmos w=1u l=20u
+
+* second step: diode of 4 parallel units against 8-series strings, 1/32, 19.5 pA
 XSD1 SREF SREF VSS VSS sg13_hv_nmos w=1u l=40u
 XSD2 SREF SREF VSS VSS sg13_hv_nmos w=1u l=40u
 XSD3 SREF SREF VSS VSS sg13_hv_nmos w=1u l=40u
