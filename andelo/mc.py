@@ -1,11 +1,12 @@
 """mc: the input-referred detection threshold of one mismatch sample, high range.
 
-One transient measures the sample: AOUT's rest after power-up, the peak above rest that a beat of
-known amplitude gives (the chain is linear, so peak over amplitude is its beat gain), and the
-comparator's trip point, found by lowering VTH slowly with AOUT at rest. The threshold at AOUT is
-the trip level above rest; divided by the beat gain it is the beat amplitude that just trips. A
-second short transient confirms: a beat of 1.1 times that amplitude gives a pulse, and one of 0.9
-times gives none.
+The sample's operating point is found from the nodesets of a settled power-up transient. At that
+point an .ac sweep gives the chain's response, whose 120 Hz gain must be the channel's, and the
+beat gain (AOUT's peak per unit beat) follows from it and the beat's shape. A DC sweep of VTH
+down from above AOUT's rest finds the comparator's trip. The threshold at AOUT is how far VTH had
+to come down from its place, VREF + dth, before the comparator tripped; divided by the beat gain
+it is the beat amplitude that just trips. One transient from the same operating point confirms:
+a beat of 1.1 times that amplitude gives exactly one pulse, and one of 0.9 times gives none.
 """
 
 import sys
@@ -14,76 +15,113 @@ from pathlib import Path
 import numpy as np
 
 from . import beats
-from .measure import detections
-from .spice import SimulationError, corner_deck, run, setting
+from .linear import RISE, beat_gain, midband
+from .measure import rising_edges
+from .spice import (LINEAR, SimulationError, check_chain_gain, corner_deck, printed, run, settled_nodesets,
+                    setting, steady_sources)
 from .waveform import WaveformError, read_wrdata
 
-RISE = 2.5e-3
-PROBE = 300e-6
-REST = (0.30, 0.34)
-SWEEP = (0.55, 0.75, 0.012, -0.012)
+SETTLE = 0.2
+SWEEP = (0.03, -0.03, 0.1e-3)
+ABOVE, BELOW = 0.05, 0.25
+STOP = 0.5
 
 
-def measure_sample(time, aout, mid, det, supply, dth):
-    """(threshold, beat gain, rest, comparator offset) from the measuring run, all in volts."""
-    offset = aout - mid
-    quiet = (time >= REST[0]) & (time <= REST[1])
-    beat = (time >= 0.35) & (time <= 0.40)
-    if not quiet.any() or not beat.any():
-        raise WaveformError("the run does not cover the rest and beat windows")
-    rest = offset[quiet].mean()
-    gain = (offset[beat].max() - rest) / PROBE
-    start, stop, high, low = SWEEP
-    window = (time >= start) & (time <= stop)
-    tripped = window & (det / supply > 0.5)
-    if not window.any() or not tripped.any() or (det / supply > 0.5)[window][0]:
-        raise WaveformError("DET did not switch during the threshold sweep, or was high at its start")
-    when = time[tripped][0]
-    trip = high + (low - high) * (when - start) / (stop - start)
+def trip_level(sweep, det, supply):
+    """VTH - MID at which DET first goes high as VTH is swept down from above AOUT."""
+    logic = det / supply
+    if np.any(np.diff(sweep) >= 0):
+        raise WaveformError("the VTH sweep must run downwards")
+    if logic[0] > 0.5:
+        raise WaveformError("DET is already high at the top of the VTH sweep")
+    edges = rising_edges(-sweep, logic, 0.5)
+    if edges.size == 0:
+        raise WaveformError("DET did not switch over the VTH sweep")
+    return -float(edges[0])
+
+
+def threshold(dth, trip, gain):
+    """The beat amplitude that just trips: the AOUT excursion needed (dth - trip) over the beat gain."""
     if gain <= 0:
-        raise WaveformError("the probe beat did not move AOUT up")
-    return (dth - trip) / gain, gain, rest, rest - trip
+        raise ValueError(f"the beat gain is {gain:.3g}: the chain does not pass a beat upwards")
+    excursion = dth - trip
+    if excursion <= 0:
+        raise ValueError(f"the comparator trips at VTH - MID = {trip * 1e3:.3g} mV, above its place "
+                         f"({dth * 1e3:.3g} mV): DET would be high at rest")
+    return excursion / gain
+
+
+def confirms(time, det, supply):
+    """1 when the 1.1x beat gives exactly one pulse and the 0.9x beat none, else 0."""
+    edges = rising_edges(time, det / supply, 0.5)
+    above = np.sum((edges >= ABOVE) & (edges < BELOW))
+    below = np.sum(edges >= BELOW)
+    return int(above == 1 and below == 0)
 
 
 def main():
     folder = Path(setting("DIR"))
     dth = float(setting("DTH"))
-    start, stop, high, low = SWEEP
-    probe = beats.pwl([(0, 0), (0.35, 0), (0.35 + RISE, PROBE), (0.35 + RISE + beats.FALL, 0)])
+    high, low, step = SWEEP
     try:
-        run("mc_measure", corner_deck(f"""* mc: rest, beat gain and trip point, high range
+        nodesets = settled_nodesets(folder, 1, SETTLE)
+        log = run("mc_point", corner_deck(f"""* mc: operating point, response and comparator trip, high range
 .param range_level=1
-Vsig ESIG VREF {probe}
-Vth VTH MID PWL(0 {high} {start} {high} {stop} {low})
+Vsig ESIG VREF dc 0 ac 1
+Vth VTH MID dc {{dth}}
+{nodesets}
+{LINEAR}
 .control
-save v(aout) v(mid) v(det) v(vdd)
-tran 50u {stop} 0 0.2m uic
-wrdata measure.txt v(aout) v(mid) v(det) v(vdd)
+op
+let aout_rest = v(aout) - v(mid)
+let servo_b = v(aout) - v(vref)
+echo aout_rest = $&aout_rest
+echo servo_b = $&servo_b
+ac dec 20 0.1 20k
+let response = v(aout) - v(vref)
+let magnitude = mag(response)
+meas ac chain_gain find magnitude at=120
+wrdata response.txt real(response) imag(response)
+dc Vth {high} {low} {-step}
+wrdata sweep.txt v(det) v(vdd)
 .endc"""), folder)
-        time, (aout, mid, det, supply) = read_wrdata(folder / "measure.txt", 4)
-        threshold, gain, rest, offset = measure_sample(time, aout, mid, det, supply, dth)
-        points = beats.pwl([(0, 0), (0.35, 0), (0.35 + RISE, 1.1 * threshold), (0.35 + RISE + beats.FALL, 0),
-                            (0.60, 0), (0.60 + RISE, 0.9 * threshold), (0.60 + RISE + beats.FALL, 0)])
-        run("mc_confirm", corner_deck(f"""* mc: confirming beats at 1.1 and 0.9 times the threshold
+        gain = check_chain_gain(printed(log, "chain_gain"), log)
+        rest, servo_b = printed(log, "aout_rest"), printed(log, "servo_b")
+        frequency, (real, imaginary) = read_wrdata(folder / "response.txt", 2)
+        response = real + 1j * imaginary
+        check_chain_gain(midband(frequency, response), log)
+        per_beat = beat_gain(frequency, response)
+        sweep, (det, supply) = read_wrdata(folder / "sweep.txt", 2)
+        trip = trip_level(sweep, det, supply)
+        amplitude = threshold(dth, trip, per_beat)
+
+        probe = beats.pwl([(0, 0), (ABOVE, 0), (ABOVE + RISE, 1.1 * amplitude), (ABOVE + RISE + beats.FALL, 0),
+                           (BELOW, 0), (BELOW + RISE, 0.9 * amplitude), (BELOW + RISE + beats.FALL, 0)])
+        run("mc_confirm", corner_deck(f"""* mc: beats at 1.1 and 0.9 times the threshold, from the operating point
 .param range_level=1
-Vsig ESIG VREF {points}
-Vth VTH MID {{dth}}
+Vsig ESIG VREF dc 0 {probe}
+Vth VTH MID dc {{dth}}
+{nodesets}
+{LINEAR}
 .control
+{steady_sources(1)}
 save v(det) v(vdd)
-tran 50u 0.85 0 0.5m uic
+tran 50u {STOP} 0 0.5m
 wrdata confirm.txt v(det) v(vdd)
 .endc"""), folder)
         time, (det, supply) = read_wrdata(folder / "confirm.txt", 2)
-    except (SimulationError, WaveformError) as error:
+        confirmed = confirms(time, det, supply)
+    except (SimulationError, WaveformError, ValueError) as error:
         print(f"mc: {error}", file=sys.stderr)
         return 1
-    above = detections(time, det / supply, 0.5, [0.35], 0.25, 0.3)[0]
-    below = detections(time, det / supply, 0.5, [0.60], 0.25, 0.6)[0]
-    print(f"thr_uv = {threshold * 1e6:.6g}")
-    print(f"beat_gain = {gain:.6g}")
+    print(f"chain_gain = {gain:.6g}")
+    print(f"beat_gain = {per_beat:.6g}")
     print(f"aout_rest_mv = {rest * 1e3:.6g}")
-    print(f"cmp_offset_mv = {offset * 1e3:.6g}")
-    print(f"confirm = {int(above == 1 and below == 0)}")
+    print(f"servo_b_offset_mv = {servo_b * 1e3:.6g}")
+    print(f"cmp_offset_mv = {(rest - trip) * 1e3:.6g}")
+    print(f"trip_above_rest_mv = {(dth - trip) * 1e3:.6g}")
+    print(f"thr_uv = {amplitude * 1e6:.6g}")
+    print(f"confirm = {confirmed}")
     return 0
 
 

@@ -84,3 +84,56 @@ def gaussian_noise(frequency, density, rate, count, seed):
     shape = np.interp(bins, frequency, density, left=0.0, right=0.0)
     white = np.fft.rfft(generator.standard_normal(count))
     return np.fft.irfft(white * shape * np.sqrt(rate / 2), count)
+
+
+def spectral_moments(frequency, density):
+    """Zeroth and second moments (V^2 and V^2 Hz^2) of a one-sided noise density per root hertz.
+
+    The density is integrated over the sweep with the trapezoid rule on its own points.
+    """
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("the noise sweep needs at least two rising frequencies")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ValueError("a noise density must be finite and not negative")
+    power = density ** 2
+    m0 = float(np.trapezoid(power, frequency))
+    m2 = float(np.trapezoid(power * frequency ** 2, frequency))
+    if m0 <= 0:
+        raise ValueError("the noise density is zero over the whole sweep")
+    return m0, m2
+
+
+def upcrossing_rate(frequency, density, level):
+    """Rice's expected rate (per second) at which Gaussian noise of this density crosses `level` upwards.
+
+    rate = sqrt(m2/m0) exp(-level^2 / (2 m0)), with the moments taken over frequency in hertz;
+    the same as (1/2 pi) sqrt(m2/m0) exp(...) with moments over angular frequency.
+    """
+    m0, m2 = spectral_moments(frequency, density)
+    return np.sqrt(m2 / m0) * np.exp(-np.asarray(level, float) ** 2 / (2 * m0))
+
+
+def settling(time, value, band, quiet):
+    """(time, level): when `value` last leaves `band` about its quiet level, and that level.
+
+    The quiet level is the mean over the last `quiet` seconds of the run, in which the value must
+    already stay within a fifth of the band, or the run is too short to tell.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    tail = time >= time[-1] - quiet
+    if quiet <= 0 or tail.sum() < 2 or tail.all():
+        raise ValueError(f"the quiet window of {quiet:g} s does not fit the run")
+    level = float(value[tail].mean())
+    if np.ptp(value[tail]) > 0.2 * band:
+        raise ValueError(f"the value still moves by {np.ptp(value[tail]):.3g} over the last {quiet:g} s: "
+                         "the run ends before it settles")
+    outside = np.flatnonzero(np.abs(value - level) > band)
+    if outside.size == 0:
+        return float(time[0]), level
+    last = outside[-1]
+    if last + 1 >= time.size:
+        raise ValueError("the value is outside the band at the end of the run")
+    edge = level + np.sign(value[last] - level) * band
+    share = (edge - value[last]) / (value[last + 1] - value[last])
+    return float(time[last] + share * (time[last + 1] - time[last])), level

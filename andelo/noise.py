@@ -1,14 +1,15 @@
 """noise: input-referred noise over 70 to 200 Hz and AOUT noise over the whole band, high range.
 
 The operating point comes from a settled power-up transient (see spice.settled_nodesets). The same
-run gives the channel's small-signal gain at 120 Hz, for the datasheet.
+run gives the channel's small-signal gain at 120 Hz, which must be the channel's before any
+figure is printed.
 """
 
 import sys
 from pathlib import Path
 
 from .measure import band_rms
-from .spice import LINEAR, BENCHES, SimulationError, corner_deck, printed, run, settled_nodesets, setting
+from .spice import LINEAR, BENCHES, SimulationError, check_chain_gain, corner_deck, printed, run, settled_nodesets, setting
 from .waveform import WaveformError, read_wrdata
 
 
@@ -32,14 +33,13 @@ setplot noise1
 wrdata noise.txt onoise_spectrum inoise_spectrum
 .endc"""), folder)
         frequency, (output, inputs) = read_wrdata(folder / "noise.txt", 2)
-        figures = {name: printed(log, name) for name in ("chain_gain",)}
+        gain = check_chain_gain(printed(log, "chain_gain"), log)
     except (SimulationError, WaveformError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     print(f"vn_uvrms = {band_rms(frequency, inputs, 70, 200) * 1e6:.6g}")
     print(f"aout_mvrms = {band_rms(frequency, output, 0.1, 10e3) * 1e3:.6g}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print(f"chain_gain = {gain:.6g}")
     return 0
 
 

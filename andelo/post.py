@@ -3,6 +3,7 @@
     python3 -m andelo.post thd FILE --frequency 120 --start 0.35 --periods 6
     python3 -m andelo.post gain FILE --frequency 120 --start 0.35 --periods 6
     python3 -m andelo.post detect FILE --first 0.35 --period 0.25 --beats 6 --count-from 0.3
+    python3 -m andelo.post startup HIGH_FILE LOW_FILE --band 2e-3 --quiet 0.05 --probe 1e-3
 """
 
 import argparse
@@ -10,7 +11,7 @@ import sys
 
 import numpy as np
 
-from .measure import detections, fundamental, thd_percent
+from .measure import detections, fundamental, settling, thd_percent
 from .waveform import WaveformError, read_wrdata
 
 
@@ -33,6 +34,12 @@ def main(argv=None):
     detect.add_argument("--period", type=float, required=True)
     detect.add_argument("--beats", type=int, required=True)
     detect.add_argument("--count-from", type=float, required=True)
+    startup = figures.add_parser("startup", help="AOUT settling in each range; each file holds AOUT, VREF, SA and SB")
+    startup.add_argument("high")
+    startup.add_argument("low")
+    startup.add_argument("--band", type=float, required=True)
+    startup.add_argument("--quiet", type=float, required=True)
+    startup.add_argument("--probe", type=float, required=True)
     args = parser.parse_args(argv)
     try:
         if args.figure in ("thd", "gain"):
@@ -42,6 +49,18 @@ def main(argv=None):
                 print(f"thd_pct = {thd_percent(time, output - reference, *window):.6g}")
             else:
                 print(f"gain = {fundamental(time, output - reference, *window) / fundamental(time, source - reference, *window):.6g}")
+        elif args.figure == "startup":
+            worst = 0.0
+            for name, path in (("hi", args.high), ("lo", args.low)):
+                time, (output, reference, servo_a, servo_b) = read_wrdata(path, 4)
+                settle, _ = settling(time, output - reference, args.band, args.quiet)
+                worst = max(worst, settle)
+                if not time[0] <= args.probe <= time[-1]:
+                    raise ValueError(f"{path}: the run does not reach {args.probe:g} s")
+                for node, value in (("sa", servo_a), ("sb", servo_b), ("aout", output)):
+                    print(f"{node}_{name}_mv = {np.interp(args.probe, time, value - reference) * 1e3:.6g}")
+                print(f"settle_{name}_ms = {settle * 1e3:.6g}")
+            print(f"settle_ms = {worst * 1e3:.6g}")
         else:
             time, (det, supply) = read_wrdata(args.file, 2)
             pulses, latency = detections(time, det / supply, 0.5, onsets(args.first, args.period, args.beats),

@@ -15,6 +15,27 @@ class SimulationError(RuntimeError):
     """ngspice failed, or did not print what the bench needs."""
 
 
+class StateError(SimulationError):
+    """The simulated circuit is not in the channel's working state, so its figures are not the channel's."""
+
+
+GAIN_HIGH_RANGE = (100.0, 400.0)
+
+
+def check_chain_gain(gain, log=""):
+    """Refuse an operating point whose 120 Hz chain gain (high range, V/V) is not the channel's.
+
+    A failed operating point falls back to a transient one, which can leave the linear chain in
+    a dead state that still gives figures.
+    """
+    low, high = GAIN_HIGH_RANGE
+    if not low <= gain <= high:
+        fallback = " after ngspice fell back to a transient operating point" if "Transient op" in log else ""
+        raise StateError(f"the chain gain at 120 Hz is {gain:.4g} V/V{fallback}, outside {low:g} to {high:g} V/V "
+                         "in the high range: the operating point is not the channel's, so no figure is printed")
+    return gain
+
+
 def setting(name):
     """A value the sign-off tool passes to a command bench (SIGNOFF_DIR, SIGNOFF_HEADER, ...)."""
     value = os.environ.get(f"SIGNOFF_{name}")
@@ -61,6 +82,17 @@ wrnodev settled.txt
 LINEAR = ".options rshunt=1e14 itl1=1000"
 """For the operating point from nodesets: 10 fS from every node to ground holds the inner nodes of
 switched-off units, and the first Newton iterations may take long steps."""
+
+
+def steady_sources(range_level):
+    """alter lines that hold the fixture's supply, reference, bias and RANGE at their final values.
+
+    The fixture ramps them up from 0 V at the start of a transient. A transient that starts from
+    a settled operating point needs them steady, or its own operating point is taken at 0 V.
+    """
+    vdd, ibias = float(setting("VDD")), float(setting("IBIAS"))
+    return "\n".join(f"alter @{source}[pwl] = [ 0 {value:.9g} 10 {value:.9g} ]" for source, value in
+                     (("vdd", vdd), ("vmid", vdd / 2), ("ibias", ibias), ("vrange", range_level * vdd)))
 
 
 def run(name, deck, folder):

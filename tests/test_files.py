@@ -4,7 +4,6 @@ import numpy as np
 import pytest
 
 from andelo import beats, post
-from andelo import mc
 from andelo.spice import SimulationError, printed
 from andelo.waveform import WaveformError, read_wrdata
 
@@ -67,39 +66,6 @@ def test_post_gain_prints_figure(tmp_path, capsys, gain, phase):
 
 def test_post_sine_needs_three_vectors(capsys):
     assert post.main(["gain", str(CASES / "one_vector.txt"), "--frequency", "120", "--start", "0.35", "--periods", "6"]) == 1
-
-
-def mc_run(gain=100.0, rest=0.5e-3, trip=0.0013, probe_shift=0.0):
-    time = np.arange(0, 0.75, 1e-4)
-    mid = np.full_like(time, 1.5)
-    aout = 1.5 + rest + gain * beats.waveform(time, mc.PROBE, mc.RISE, onset=0.35 + probe_shift) * 0.45
-    start, stop, high, low = mc.SWEEP
-    vth = np.where(time < start, high, high + (low - high) * (time - start) / (stop - start))
-    det = np.where((time >= start) & (vth < trip), 3.0, 0.0)
-    return time, aout, mid, det, np.full_like(time, 3.0)
-
-
-def test_mc_threshold_from_known_run():
-    threshold, gain, rest, offset = mc.measure_sample(*mc_run(), dth=0.014)
-    assert gain == pytest.approx(45.0, rel=0.01)
-    assert rest == pytest.approx(0.5e-3, abs=1e-6)
-    assert offset == pytest.approx(0.5e-3 - 0.0013, abs=1e-4)
-    assert threshold == pytest.approx((0.014 - 0.0013) / 45.0, rel=0.02)
-
-
-def test_mc_threshold_grows_with_a_later_trip():
-    early = mc.measure_sample(*mc_run(trip=0.0110), dth=0.014)[0]
-    late = mc.measure_sample(*mc_run(trip=-0.0080), dth=0.014)[0]
-    assert late > early
-    assert early == pytest.approx((0.014 - 0.011) / 45.0, rel=0.03)
-
-
-def test_mc_needs_a_switch():
-    time, aout, mid, det, supply = mc_run()
-    with pytest.raises(WaveformError):
-        mc.measure_sample(time, aout, mid, np.zeros_like(det), supply, dth=0.014)
-    with pytest.raises(WaveformError):
-        mc.measure_sample(time, aout, mid, np.full_like(det, 3.0), supply, dth=0.014)
 
 
 def test_printed_value():

@@ -1,0 +1,243 @@
+import numpy as np
+import pytest
+
+from andelo import beats, linear, mc, noise, post, spice, tbn
+from andelo.measure import gaussian_noise, rising_edges, settling, spectral_moments, upcrossing_rate
+from andelo.spice import StateError, check_chain_gain
+from andelo.waveform import WaveformError
+
+from test_files import CASES
+
+
+class TestChainGain:
+    @pytest.mark.parametrize("gain", [100.0, 222.2, 400.0])
+    def test_channel_state_passes(self, gain):
+        assert check_chain_gain(gain) == gain
+
+    @pytest.mark.parametrize("gain", [8e-6, 99.0, 401.0, 55.0, -222.0])
+    def test_other_states_are_refused(self, gain):
+        with pytest.raises(StateError, match="not the channel's"):
+            check_chain_gain(gain)
+
+    def test_fallback_is_named(self):
+        with pytest.raises(StateError, match="transient operating point"):
+            check_chain_gain(8e-6, "Warning: Transient op started\nTransient op finished successfully\n")
+
+
+def fake_run(log, files, folder):
+    """A stand-in for spice.run that writes recorded results and returns a recorded log."""
+    def run(name, deck, where):
+        for file_name, text in files.items():
+            (folder / file_name).write_text(text)
+        return log
+    return run
+
+
+class TestDeadStateFailsTheBench:
+    """The ff_hot case: the operating point fell into a state with a chain gain of 8e-6."""
+
+    @pytest.fixture
+    def dead(self, tmp_path, monkeypatch):
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        monkeypatch.setenv("SIGNOFF_DTH", "0.014")
+        monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+        log = (CASES / "dead_state.log").read_text()
+        spectrum = (CASES / "dead_state_noise.txt").read_text()
+        files = {"noise.txt": spectrum, "aout_noise.txt": spectrum}
+        for module in (noise, tbn, mc):
+            monkeypatch.setattr(module, "run", fake_run(log, files, tmp_path))
+            monkeypatch.setattr(module, "settled_nodesets", lambda *args: ".nodeset v(aout)=1.5")
+        return tmp_path
+
+    @pytest.mark.parametrize("bench", [noise, tbn, mc])
+    def test_refused_with_a_message(self, dead, bench, capsys):
+        assert bench.main() == 1
+        captured = capsys.readouterr()
+        assert "8e-06 V/V" in captured.err and "not the channel's" in captured.err
+        assert "vn_uvrms" not in captured.out and "pulses" not in captured.out and "thr_uv" not in captured.out
+
+
+class TestRice:
+    def flat(self, band, density=1e-3):
+        frequency = np.linspace(0.01, band, 4001)
+        return frequency, np.full_like(frequency, density)
+
+    def test_moments_of_a_flat_band(self):
+        m0, m2 = spectral_moments(*self.flat(1000.0))
+        assert m0 == pytest.approx(1e-6 * 1000, rel=1e-3)
+        assert m2 == pytest.approx(1e-6 * 1000 ** 3 / 3, rel=1e-3)
+
+    def test_zero_level_rate_of_a_flat_band(self):
+        # band-limited white noise crosses its mean upwards B / sqrt(3) times a second
+        assert upcrossing_rate(*self.flat(1000.0), 0.0) == pytest.approx(1000 / np.sqrt(3), rel=1e-3)
+
+    def test_rate_at_two_sigma(self):
+        frequency, density = self.flat(300.0)
+        sigma = 1e-3 * np.sqrt(300)
+        assert upcrossing_rate(frequency, density, 2 * sigma) == pytest.approx(300 / np.sqrt(3) * np.exp(-2), rel=1e-3)
+        assert upcrossing_rate(frequency, density, 2 * sigma) < upcrossing_rate(frequency, density, sigma)
+
+    def test_against_counted_crossings(self):
+        frequency = np.geomspace(0.1, 20e3, 400)
+        density = np.where(frequency < 400, 100e-6, 1e-12)
+        record = gaussian_noise(frequency, density, 10e3, 400000, 3)
+        level = np.std(record)
+        counted = rising_edges(np.arange(record.size) / 10e3, record, level).size / 40.0
+        assert counted == pytest.approx(upcrossing_rate(frequency, density, level), rel=0.08)
+
+    def test_garbled_spectrum(self):
+        frequency, density = self.flat(100.0)
+        density[5] = np.nan
+        with pytest.raises(ValueError):
+            upcrossing_rate(frequency, density, 0.0)
+        with pytest.raises(ValueError):
+            upcrossing_rate(frequency[::-1], density[::-1], 0.0)
+
+    def test_false_crossings_skip_full_beats(self):
+        frequency, density = self.flat(300.0)
+        time = np.linspace(0, 1.0, 10001)
+        aout = np.full_like(time, 1.5)
+        rate = upcrossing_rate(frequency, density, 0.014)
+        everywhere = tbn.false_crossings(time, aout, 1.5, 0.014, frequency, density, [], count_from=0.3)
+        assert everywhere == pytest.approx(0.7 * rate, rel=1e-3)
+        beside = tbn.false_crossings(time, aout, 1.5, 0.014, frequency, density, [0.4, 0.6], count_from=0.3)
+        assert beside == pytest.approx(0.6 * rate, rel=2e-3)
+
+    def test_false_crossings_grow_near_the_threshold(self):
+        frequency, density = self.flat(300.0)
+        time = np.linspace(0, 1.0, 10001)
+        quiet = np.full_like(time, 1.5)
+        quarter = quiet + 0.007 * np.exp(-((time - 0.8) / 0.01) ** 2)
+        far = tbn.false_crossings(time, quiet, 1.5, 0.014, frequency, density, [])
+        near = tbn.false_crossings(time, quarter, 1.5, 0.014, frequency, density, [])
+        assert near > far
+
+
+class TestBeatGain:
+    band = np.geomspace(0.05, 20e3, 600)
+
+    def test_flat_response(self):
+        assert linear.beat_gain(self.band, np.full(self.band.size, 200.0 + 0j)) == pytest.approx(200.0, rel=0.01)
+
+    def test_first_order_high_pass(self):
+        # a ramp of 2.5 ms into a 1 ms high-pass peaks at tau / rise (1 - exp(-rise / tau))
+        tau = 1e-3
+        s = 2j * np.pi * self.band
+        response = s * tau / (1 + s * tau)
+        expected = tau / 2.5e-3 * (1 - np.exp(-2.5))
+        assert linear.beat_gain(self.band, response) == pytest.approx(expected, rel=0.02)
+
+    def test_inverting_response_has_no_positive_peak(self):
+        assert linear.beat_gain(self.band, np.full(self.band.size, -1.0 + 0j)) < 0.05
+
+    def test_midband(self):
+        s = 2j * np.pi * self.band
+        assert linear.midband(self.band, 200 * s / (s + 2 * np.pi * 10)) == pytest.approx(200 / np.sqrt(1 + (10 / 120) ** 2), rel=1e-3)
+
+    def test_bad_sweep(self):
+        with pytest.raises(ValueError):
+            linear.beat_gain(self.band[::-1], np.ones(self.band.size, complex))
+        with pytest.raises(ValueError):
+            linear.beat_gain(self.band, np.zeros(self.band.size, complex))
+
+
+class TestMcThreshold:
+    def sweep(self, trip, high=0.03, low=-0.03, step=1e-4):
+        levels = np.arange(high, low - step / 2, -step)
+        det = np.where(levels < trip, 3.0, 0.0)
+        return levels, det, np.full_like(levels, 3.0)
+
+    @pytest.mark.parametrize("trip", [-1.23e-3, 2.5e-3, 0.0])
+    def test_trip_level(self, trip):
+        assert mc.trip_level(*self.sweep(trip)) == pytest.approx(trip, abs=1e-4)
+
+    def test_upward_sweep_is_refused(self):
+        levels, det, supply = self.sweep(0.0)
+        with pytest.raises(WaveformError):
+            mc.trip_level(levels[::-1], det[::-1], supply)
+
+    def test_no_switch(self):
+        levels, det, supply = self.sweep(-0.1)
+        with pytest.raises(WaveformError, match="did not switch"):
+            mc.trip_level(levels, det, supply)
+        with pytest.raises(WaveformError, match="already high"):
+            mc.trip_level(levels, np.full_like(det, 3.0), supply)
+
+    def test_threshold(self):
+        assert mc.threshold(0.014, 0.001, 90.0) == pytest.approx(0.013 / 90.0)
+        assert mc.threshold(0.014, -0.002, 90.0) > mc.threshold(0.014, 0.002, 90.0)
+        with pytest.raises(ValueError):
+            mc.threshold(0.014, 0.015, 90.0)
+        with pytest.raises(ValueError):
+            mc.threshold(0.014, 0.001, -90.0)
+
+    def det(self, edges):
+        time = np.arange(0, mc.STOP, 1e-4)
+        det = np.zeros_like(time)
+        for edge in edges:
+            det[(time >= edge) & (time < edge + 0.01)] = 3.0
+        return time, det, np.full_like(time, 3.0)
+
+    @pytest.mark.parametrize("edges, confirmed", [
+        ([0.053], 1),
+        ([0.053, 0.253], 0),
+        ([], 0),
+        ([0.253], 0),
+        ([0.053, 0.09], 0),
+    ])
+    def test_confirm(self, edges, confirmed):
+        assert mc.confirms(*self.det(edges)) == confirmed
+
+
+class TestStartup:
+    def wave(self, tau=0.04, kick=-0.2, stop=0.5):
+        time = np.linspace(0, stop, 5001)
+        return time, 0.001 + kick * np.exp(-time / tau)
+
+    def test_exponential(self):
+        # |kick| exp(-t / tau) = 2 mV at t = tau ln(100)
+        time, value = self.wave()
+        settle, level = settling(time, value, 2e-3, 0.05)
+        assert settle == pytest.approx(0.04 * np.log(100), rel=1e-3)
+        assert level == pytest.approx(0.001, abs=1e-5)
+
+    @pytest.mark.parametrize("kick", [0.2, -0.2])
+    def test_either_sign(self, kick):
+        time, value = self.wave(kick=kick)
+        assert settling(time, value, 2e-3, 0.05)[0] == pytest.approx(0.04 * np.log(100), rel=1e-3)
+
+    def test_late_excursion_counts(self):
+        time, value = self.wave()
+        value = value + 0.005 * ((time > 0.3) & (time < 0.31))
+        assert settling(time, value, 2e-3, 0.05)[0] == pytest.approx(0.31, abs=2e-4)
+
+    def test_run_too_short(self):
+        time, value = self.wave(tau=0.2)
+        with pytest.raises(ValueError, match="settles"):
+            settling(time, value, 2e-3, 0.05)
+
+    def files(self, tmp_path, tau_high, tau_low):
+        paths = []
+        for name, tau in (("hi", tau_high), ("lo", tau_low)):
+            time, value = self.wave(tau=tau)
+            path = tmp_path / f"startup_{name}.txt"
+            reference = np.full_like(time, 1.5)
+            np.savetxt(path, np.column_stack([time, 1.5 + value, time, reference, time, reference + 0.01,
+                                              time, reference - 0.02]))
+            paths.append(str(path))
+        return paths
+
+    @pytest.mark.parametrize("taus, worst", [((0.03, 0.04), 0.04), ((0.04, 0.03), 0.04)])
+    def test_post_prints_the_worse_range(self, tmp_path, capsys, taus, worst):
+        arguments = ["startup", *self.files(tmp_path, *taus), "--band", "2e-3", "--quiet", "0.05", "--probe", "1e-3"]
+        assert post.main(arguments) == 0
+        out = capsys.readouterr().out
+        assert float(out.split("settle_ms = ")[-1]) == pytest.approx(1e3 * worst * np.log(100), rel=1e-3)
+        assert float(out.split("sa_hi_mv = ")[1].split()[0]) == pytest.approx(10.0, rel=1e-3)
+        assert float(out.split("sb_lo_mv = ")[1].split()[0]) == pytest.approx(-20.0, rel=1e-3)
+
+    def test_post_missing_file(self, tmp_path, capsys):
+        arguments = ["startup", str(tmp_path / "absent.txt"), str(tmp_path / "absent.txt"), "--band", "2e-3",
+                     "--quiet", "0.05", "--probe", "1e-3"]
+        assert post.main(arguments) == 1
