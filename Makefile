@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 include mk/netlist.mk
 
-.PHONY: all deps tb ac noise thd mc model layout pex test check signoff clean
+.PHONY: all deps tb ac noise thd mc startup tbn-seeds model layout pex test check signoff clean
 
 all: netlist
 
@@ -33,6 +33,17 @@ thd: deps netlist
 
 mc: deps netlist
 	signoff sim $(CONFIG) mc --samples 30
+
+startup: deps netlist
+	signoff sim $(CONFIG) startup --corner $(CORNER)
+
+# The noisy detection run with eight seeds, outside CI: pulses and the expected false crossings of each
+SEEDS ?= 1 2 3 4 5 6 7 8
+tbn-seeds: deps netlist
+	@status=0; for seed in $(SEEDS); do \
+	  ANDELO_SEED=$$seed signoff sim $(CONFIG) tbn --corner $(CORNER) > build/tbn_seed$$seed.log 2>&1 || status=1; \
+	  echo "seed $$seed: $$(grep -m1 '^tbn ' build/tbn_seed$$seed.log)"; \
+	done; exit $$status
 
 model layout pex:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
