@@ -3,7 +3,7 @@
 The sample's operating point is found from the nodesets of a settled power-up transient. At that
 point an .ac sweep gives the chain's response, whose 120 Hz gain must be the channel's, and the
 beat gain (AOUT's peak per unit beat) follows from it and the beat's shape. A DC sweep of VTH
-down from above AOUT's rest finds the comparator's trip. The threshold at AOUT is how far VTH had
+down through AOUT's rest finds the comparator's trip. The threshold at AOUT is how far VTH had
 to come down from its place, VREF + dth, before the comparator tripped; divided by the beat gain
 it is the beat amplitude that just trips. One transient from the same operating point confirms:
 a beat of 1.1 times that amplitude gives exactly one pulse, and one of 0.9 times gives none.
@@ -22,7 +22,7 @@ from .spice import (LINEAR, SimulationError, check_chain_gain, corner_deck, prin
 from .waveform import WaveformError, read_wrdata
 
 SETTLE = 0.2
-SWEEP = (0.03, -0.03, 0.1e-3)
+SWEEP = (0.008, 0.05e-3)
 ABOVE, BELOW = 0.05, 0.25
 STOP = 0.5
 
@@ -62,7 +62,7 @@ def confirms(time, det, supply):
 def main():
     folder = Path(setting("DIR"))
     dth = float(setting("DTH"))
-    high, low, step = SWEEP
+    span, step = SWEEP
     try:
         nodesets = settled_nodesets(folder, 1, SETTLE)
         log = run("mc_point", corner_deck(f"""* mc: operating point, response and comparator trip, high range
@@ -77,12 +77,16 @@ let aout_rest = v(aout) - v(mid)
 let servo_b = v(aout) - v(vref)
 echo aout_rest = $&aout_rest
 echo servo_b = $&servo_b
+let top = aout_rest + {span}
+let bottom = aout_rest - {span}
+set top = $&top
+set bottom = $&bottom
 ac dec 20 0.1 20k
 let response = v(aout) - v(vref)
 let magnitude = mag(response)
 meas ac chain_gain find magnitude at=120
 wrdata response.txt real(response) imag(response)
-dc Vth {high} {low} {-step}
+dc Vth $top $bottom {-step}
 wrdata sweep.txt v(det) v(vdd)
 .endc"""), folder)
         gain = check_chain_gain(printed(log, "chain_gain"), log)
@@ -91,7 +95,7 @@ wrdata sweep.txt v(det) v(vdd)
         response = real + 1j * imaginary
         check_chain_gain(midband(frequency, response), log)
         per_beat = beat_gain(frequency, response)
-        sweep, (det, supply) = read_wrdata(folder / "sweep.txt", 2)
+        sweep, (det, supply) = read_wrdata(folder / "sweep.txt", 2, falling=True)
         trip = trip_level(sweep, det, supply)
         amplitude = threshold(dth, trip, per_beat)
 
@@ -105,12 +109,14 @@ Vth VTH MID dc {{dth}}
 {LINEAR}
 .control
 {steady_sources(1)}
-save v(det) v(vdd)
+save v(det) v(vdd) v(aout) v(mid)
 tran 50u {STOP} 0 0.5m
-wrdata confirm.txt v(det) v(vdd)
+wrdata confirm.txt v(det) v(vdd) v(aout) v(mid)
 .endc"""), folder)
-        time, (det, supply) = read_wrdata(folder / "confirm.txt", 2)
+        time, (det, supply, aout, mid) = read_wrdata(folder / "confirm.txt", 4)
         confirmed = confirms(time, det, supply)
+        first = (time >= ABOVE) & (time < BELOW)
+        moved = (aout - mid)[first].max() - rest
     except (SimulationError, WaveformError, ValueError) as error:
         print(f"mc: {error}", file=sys.stderr)
         return 1
@@ -121,6 +127,7 @@ wrdata confirm.txt v(det) v(vdd)
     print(f"cmp_offset_mv = {(rest - trip) * 1e3:.6g}")
     print(f"trip_above_rest_mv = {(dth - trip) * 1e3:.6g}")
     print(f"thr_uv = {amplitude * 1e6:.6g}")
+    print(f"beat_gain_tran = {moved / (1.1 * amplitude):.6g}")
     print(f"confirm = {confirmed}")
     return 0
 

@@ -66,26 +66,32 @@ def false_crossings(time, aout, mid, dth, frequency, density, onsets, count_from
 
 
 def seeded_run(folder, frequency, output, dth, seed):
-    """(pulses, latency, expected false crossings, injected rms) of one seeded run."""
+    """(pulses, latency, expected false crossings, injected rms, rms of the noise as the run followed it)."""
     stop = beats.FIRST + beats.PERIOD * 2 * COUNT
     samples = int(stop * RATE) + 1
     noise = gaussian_noise(frequency, output, RATE, samples, seed)
     train = beats.pwl(beats.pwl_points([FULL] * COUNT + [QUARTER] * COUNT))
-    injected = beats.pwl(list(zip(np.arange(samples) / RATE, noise)))
+    injected = ",\n".join(f"+ {k / RATE:.9g}, {value:.6g}" for k, value in enumerate(noise))
     run("tbn_tran", corner_deck(f"""* tbn: beats with noise at the threshold, high range
 .param range_level=1
 Vsig ESIG VREF {train}
 Vth VTH THN {{dth}}
-Vnoise THN MID {injected}
+
+* A PWL source would put a breakpoint at each sample, and the step cut after each one made
+* this run three times as long. The B source sets none; two steps a sample still follow it.
+Bnoise THN MID V = pwl(time,
+{injected})
 .control
-save v(det) v(vdd) v(aout) v(mid)
-tran 50u {stop} 0 {1 / RATE:.6g} uic
-wrdata tbn.txt v(det) v(vdd) v(aout) v(mid)
+save v(det) v(vdd) v(aout) v(mid) v(thn)
+tran 50u {stop} 0 {0.5 / RATE:.6g} uic
+wrdata tbn.txt v(det) v(vdd) v(aout) v(mid) v(thn)
 .endc"""), folder)
-    time, (det, supply, aout, mid) = read_wrdata(Path(folder) / "tbn.txt", 4)
+    time, (det, supply, aout, mid, shifted) = read_wrdata(Path(folder) / "tbn.txt", 5)
+    grid = np.arange(samples) / RATE
+    seen = np.interp(grid[grid <= time[-1]], time, shifted - mid)
     pulses, latency = detections(time, det / supply, 0.5, beats.onsets(COUNT), beats.PERIOD, COUNT_FROM)
     expected = false_crossings(time, aout, mid, dth, frequency, output, beats.onsets(COUNT))
-    return pulses, latency, expected, float(np.std(noise))
+    return pulses, latency, expected, float(np.std(noise)), float(np.std(seen))
 
 
 def main():
@@ -94,7 +100,7 @@ def main():
         dth = float(setting("DTH"))
         seed = int(os.environ.get("ANDELO_SEED", SEED))
         frequency, output, inputs, gain = noise_spectrum(folder)
-        pulses, latency, expected, injected = seeded_run(folder, frequency, output, dth, seed)
+        pulses, latency, expected, injected, seen = seeded_run(folder, frequency, output, dth, seed)
     except (SimulationError, WaveformError, ValueError) as error:
         print(f"tbn: {error}", file=sys.stderr)
         return 1
@@ -102,6 +108,7 @@ def main():
     print(f"aout_noise_mvrms = {band_rms(frequency, output, frequency[0], frequency[-1]) * 1e3:.6g}")
     print(f"input_noise_uvrms = {band_rms(frequency, inputs, 70, 200) * 1e6:.6g}")
     print(f"injected_mvrms = {injected * 1e3:.6g}")
+    print(f"simulated_mvrms = {seen * 1e3:.6g}")
     print(f"seed = {seed}")
     print(f"expected_false = {expected:.6g}")
     print(f"pulses = {pulses}")

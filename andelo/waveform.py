@@ -9,11 +9,11 @@ class WaveformError(RuntimeError):
     """A simulator output file that is missing, empty or not what the bench wrote."""
 
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, falling=False):
     """Read an ngspice wrdata file holding `columns` vectors over one scale.
 
     wrdata writes the scale and each vector as a pair of columns (x, y). Returns the scale and
-    a list of `columns` arrays.
+    a list of `columns` arrays. The scale must rise, or fall for a downward sweep (`falling`).
     """
     path = Path(path)
     if not path.is_file():
@@ -29,6 +29,6 @@ def read_wrdata(path, columns):
     scale = data[:, 0]
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: holds values that are not finite")
-    if np.any(np.diff(scale) < 0):
-        raise WaveformError(f"{path}: the scale is not monotonic")
+    if np.any(np.diff(scale) > 0 if falling else np.diff(scale) < 0):
+        raise WaveformError(f"{path}: the scale does not {'fall' if falling else 'rise'} throughout")
     return scale, [data[:, 2 * k + 1] for k in range(columns)]

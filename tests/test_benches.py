@@ -34,7 +34,7 @@ def fake_run(log, files, folder):
 
 
 class TestDeadStateFailsTheBench:
-    """The ff_hot case: the operating point fell into a state with a chain gain of 8e-6."""
+    """The recorded ff_hot noise run (schematic): the operating point fell back to a dead state of chain gain 8e-6."""
 
     @pytest.fixture
     def dead(self, tmp_path, monkeypatch):
@@ -54,7 +54,7 @@ class TestDeadStateFailsTheBench:
     def test_refused_with_a_message(self, dead, bench, capsys):
         assert bench.main() == 1
         captured = capsys.readouterr()
-        assert "8e-06 V/V" in captured.err and "not the channel's" in captured.err
+        assert "8.146e-06 V/V" in captured.err and "not the channel's" in captured.err
         assert "vn_uvrms" not in captured.out and "pulses" not in captured.out and "thr_uv" not in captured.out
 
 
