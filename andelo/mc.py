@@ -22,7 +22,7 @@ from .spice import (LINEAR, SimulationError, check_chain_gain, corner_deck, prin
 from .waveform import WaveformError, read_wrdata
 
 SETTLE = 0.2
-SWEEP = (0.008, 0.05e-3)
+SWEEP = (0.006, 0.1e-3)
 ABOVE, BELOW = 0.05, 0.25
 STOP = 0.5
 
