@@ -9,7 +9,9 @@ pulses are counted from 300 ms, and the latency is the worst over the full beats
 
 Beside the seeded count, Rice's formula gives the expected number of false crossings of VTH over
 the counted part of the run, from the noise spectrum and the noise-free AOUT, outside the full
-beats.
+beats. It counts every upcrossing of AOUT's noise at its full bandwidth, so it errs high for a
+comparator slower than the noise.
+
 The seed is fixed; ANDELO_SEED sets another one (make tbn-seeds runs eight).
 """
 
@@ -77,8 +79,9 @@ def seeded_run(folder, frequency, output, dth, seed):
 Vsig ESIG VREF {train}
 Vth VTH THN {{dth}}
 
-* A PWL source would put a breakpoint at each sample, and the step cut after each one made
-* this run three times as long. The B source sets none; two steps a sample still follow it.
+* A PWL source puts a breakpoint at each sample, and ngspice cuts the step after each one
+* (about 4.5 steps a sample). The B source sets none, and a largest step of half a sample
+* follows it; simulated_mvrms shows how closely.
 Bnoise THN MID V = pwl(time,
 {injected})
 .control
