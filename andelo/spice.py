@@ -65,7 +65,10 @@ def settled_nodesets(folder, range_level, settle=0.4):
     folder = Path(folder)
     run("settle", corner_deck(f"""* power-up to the quiet state
 .param range_level={range_level}
-.include {BENCHES / 'threshold.spice'}
+
+* The parked threshold keeps DET still once the supply is up: the comparator's edges can
+* stall the power-up, and its nodes are solved again at the operating point.
+.include {BENCHES / 'threshold_parked.spice'}
 Vsig ESIG VREF 0
 .control
 save v(aout)
