@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,25 +57,38 @@ def corner_deck(body):
     ]) + "\n"
 
 
+SETTLE_STEPS = (0.5e-3, 0.4e-3)
+"""Largest steps of the power-up run, the second for a retry: where it stalls depends on the path."""
+
+
 def settled_nodesets(folder, range_level, settle=0.4):
     """Node voltages of the channel after a power-up transient, as .nodeset lines for an operating point.
 
     ngspice finds no operating point of the whole channel from scratch (its servo integrators run on
-    pA), but it does from the settled state of a power-up transient.
+    pA), but it does from the settled state of a power-up transient. Only the operating point that
+    follows gives figures, so a power-up that stalls is run once more with another largest step.
     """
     folder = Path(folder)
-    run("settle", corner_deck(f"""* power-up to the quiet state
+    for attempt, step in enumerate(SETTLE_STEPS):
+        try:
+            run("settle", corner_deck(f"""* power-up to the quiet state
 .param range_level={range_level}
 
-* The parked threshold keeps DET still once the supply is up: the comparator's edges can
-* stall the power-up, and its nodes are solved again at the operating point.
-.include {BENCHES / 'threshold_parked.spice'}
+* VTH on VDD keeps DET low once the comparator is up, since the comparator's edges can stall
+* the power-up; its nodes are solved again at the operating point.
+Vth VTH VDD 0
 Vsig ESIG VREF 0
 .control
 save v(aout)
-tran 50u {settle} 0 0.5m uic
+tran 50u {settle} 0 {step:g} uic
 wrnodev settled.txt
 .endc"""), folder)
+            break
+        except SimulationError as error:
+            if attempt + 1 == len(SETTLE_STEPS):
+                raise
+            print(f"power-up stalled, run again with a largest step of {SETTLE_STEPS[attempt + 1]:g} s: {error}",
+                  file=sys.stderr)
     lines = (folder / "settled.txt").read_text().splitlines()
     sets = [".nodeset" + line[3:] for line in lines if line.startswith(".ic ")]
     if len(sets) < 10:

@@ -241,3 +241,30 @@ class TestStartup:
         arguments = ["startup", str(tmp_path / "absent.txt"), str(tmp_path / "absent.txt"), "--band", "2e-3",
                      "--quiet", "0.05", "--probe", "1e-3"]
         assert post.main(arguments) == 1
+
+
+class TestSettle:
+    def runs(self, tmp_path, monkeypatch, failures):
+        monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+        decks = []
+
+        def run(name, deck, folder):
+            decks.append(deck)
+            if len(decks) <= failures:
+                raise spice.SimulationError("settle: ngspice failed: Timestep too small")
+            (tmp_path / "settled.txt").write_text("".join(f".ic v(n{k}) = 1.5\n" for k in range(12)))
+            return ""
+        monkeypatch.setattr(spice, "run", run)
+        return decks
+
+    def test_stalled_power_up_runs_again(self, tmp_path, monkeypatch, capsys):
+        decks = self.runs(tmp_path, monkeypatch, 1)
+        assert spice.settled_nodesets(tmp_path, 1).count(".nodeset") == 12
+        assert len(decks) == 2 and "0.0005 uic" in decks[0] and "0.0004 uic" in decks[1]
+        assert "stalled" in capsys.readouterr().err
+
+    def test_two_stalls_fail(self, tmp_path, monkeypatch):
+        self.runs(tmp_path, monkeypatch, 2)
+        with pytest.raises(spice.SimulationError):
+            spice.settled_nodesets(tmp_path, 1)
