@@ -7,6 +7,9 @@ down through AOUT's rest finds the comparator's trip. The threshold at AOUT is h
 to come down from its place, VREF + dth, before the comparator tripped; divided by the beat gain
 it is the beat amplitude that just trips. One transient from the same operating point confirms:
 a beat of 1.1 times that amplitude gives exactly one pulse, and one of 0.9 times gives none.
+
+The sweep is left out where the gain is not the channel's, since from a dead state each of its
+points falls back to a transient operating point of its own, which took 15 minutes in one sample.
 """
 
 import sys
@@ -17,7 +20,7 @@ import numpy as np
 from . import beats
 from .linear import RISE, beat_gain, midband
 from .measure import rising_edges
-from .spice import (LINEAR, SimulationError, check_chain_gain, corner_deck, printed, run, settled_nodesets,
+from .spice import (GAIN_HIGH_RANGE, LINEAR, SimulationError, check_chain_gain, corner_deck, printed, run, settled_nodesets,
                     setting, steady_sources)
 from .waveform import WaveformError, read_wrdata
 
@@ -63,6 +66,7 @@ def main():
     folder = Path(setting("DIR"))
     dth = float(setting("DTH"))
     span, step = SWEEP
+    low, high = GAIN_HIGH_RANGE
     try:
         nodesets = settled_nodesets(folder, 1, SETTLE)
         log = run("mc_point", corner_deck(f"""* mc: operating point, response and comparator trip, high range
@@ -86,8 +90,12 @@ let response = v(aout) - v(vref)
 let magnitude = mag(response)
 meas ac chain_gain find magnitude at=120
 wrdata response.txt real(response) imag(response)
-dc Vth $top $bottom {-step}
-wrdata sweep.txt v(det) v(vdd)
+if chain_gain lt {low:g} | chain_gain gt {high:g}
+  echo no sweep of VTH from a state that is not the channel's
+else
+  dc Vth $top $bottom {-step}
+  wrdata sweep.txt v(det) v(vdd)
+end
 .endc"""), folder)
         gain = check_chain_gain(printed(log, "chain_gain"), log)
         rest, servo_b = printed(log, "aout_rest"), printed(log, "servo_b")
