@@ -9,7 +9,8 @@ it is the beat amplitude that just trips. One transient from the same operating 
 a beat of 1.1 times that amplitude gives exactly one pulse, and one of 0.9 times gives none.
 
 The sweep is left out where the gain is not the channel's, since from a dead state each of its
-points falls back to a transient operating point of its own, which took 15 minutes in one sample.
+points falls back to a transient operating point of its own (one sample ran for 14 minutes
+before it was stopped).
 """
 
 import sys
