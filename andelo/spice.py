@@ -74,9 +74,9 @@ def settled_nodesets(folder, range_level, settle=0.4):
             run("settle", corner_deck(f"""* power-up to the quiet state
 .param range_level={range_level}
 
-* VTH on VDD keeps DET low once the comparator is up, since the comparator's edges can stall
-* the power-up; its nodes are solved again at the operating point.
-Vth VTH VDD 0
+* The parked threshold keeps DET low once AOUT has come near VREF, since the comparator's
+* edges can stall the power-up. VTH on VDD is no use: it leaves DET latched either way.
+.include {BENCHES / 'threshold_parked.spice'}
 Vsig ESIG VREF 0
 .control
 save v(aout)
