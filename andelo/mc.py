@@ -5,7 +5,7 @@ point an .ac sweep gives the chain's response, whose 120 Hz gain must be the cha
 beat gain (AOUT's peak per unit beat) follows from it and the beat's shape. A DC sweep of VTH
 down through AOUT's rest finds the comparator's trip. The threshold at AOUT is how far VTH had
 to come down from its place, VREF + dth, before the comparator tripped; divided by the beat gain
-it is the beat amplitude that just trips. One transient from the same operating point confirms:
+it is the beat amplitude that just trips. One transient from that operating point (its node voltages as initial conditions) confirms:
 a beat of 1.1 times that amplitude gives exactly one pulse, and one of 0.9 times gives none.
 
 The sweep is left out where the gain is not the channel's, since from a dead state each of its
@@ -21,7 +21,7 @@ import numpy as np
 from . import beats
 from .linear import RISE, beat_gain, midband
 from .measure import rising_edges
-from .spice import (GAIN_HIGH_RANGE, LINEAR, SimulationError, check_chain_gain, corner_deck, printed, run, settled_nodesets,
+from .spice import (GAIN_HIGH_RANGE, LINEAR, SimulationError, StateError, check_chain_gain, corner_deck, printed, run, settled_nodesets,
                     setting, steady_sources)
 from .waveform import WaveformError, read_wrdata
 
@@ -29,6 +29,7 @@ SETTLE = 0.2
 SWEEP = (0.006, 0.1e-3)
 ABOVE, BELOW = 0.05, 0.25
 STOP = 0.5
+START_TOLERANCE = 1e-3
 
 
 def trip_level(sweep, det, supply):
@@ -78,6 +79,7 @@ Vth VTH MID dc {{dth}}
 {LINEAR}
 .control
 op
+wrnodev operating.txt
 let aout_rest = v(aout) - v(mid)
 let servo_b = v(aout) - v(vref)
 echo aout_rest = $&aout_rest
@@ -114,16 +116,19 @@ end
 .param range_level=1
 Vsig ESIG VREF dc 0 {probe}
 Vth VTH MID dc {{dth}}
-{nodesets}
+{(folder / "operating.txt").read_text()}
 {LINEAR}
 .control
 {steady_sources(1)}
 save v(det) v(vdd) v(aout) v(mid)
-tran 50u {STOP} 0 0.5m
+tran 50u {STOP} 0 0.5m uic
 wrdata confirm.txt v(det) v(vdd) v(aout) v(mid)
 .endc"""), folder)
         time, (det, supply, aout, mid) = read_wrdata(folder / "confirm.txt", 4)
         confirmed = confirms(time, det, supply)
+        if abs(aout[0] - mid[0] - rest) > START_TOLERANCE:
+            raise StateError(f"the confirming run starts with AOUT {(aout[0] - mid[0]) * 1e3:.4g} mV from MID, "
+                             f"not at its rest of {rest * 1e3:.4g} mV")
         first = (time >= ABOVE) & (time < BELOW)
         moved = (aout - mid)[first].max() - rest
     except (SimulationError, WaveformError, ValueError) as error:

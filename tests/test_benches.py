@@ -268,3 +268,41 @@ class TestSettle:
         self.runs(tmp_path, monkeypatch, 2)
         with pytest.raises(spice.SimulationError):
             spice.settled_nodesets(tmp_path, 1)
+
+
+class TestMcConfirmStart:
+    """A confirming run that does not start at the sample's operating point is refused."""
+
+    def recorded(self, tmp_path, monkeypatch, start_offset):
+        for name, value in (("DIR", str(tmp_path)), ("DTH", "0.014"), ("VDD", "3.0"), ("IBIAS", "2e-08"),
+                            ("HEADER", str(tmp_path / "header.spice")), ("NETLIST", str(tmp_path / "cells.spice"))):
+            monkeypatch.setenv(f"SIGNOFF_{name}", value)
+        frequency = np.geomspace(0.1, 20e3, 107)
+        s = 2j * np.pi * frequency
+        response = 220 * s / (s + 2 * np.pi * 5) / (1 + s / (2 * np.pi * 2e3))
+        levels = np.arange(0.005, -0.007, -1e-4)
+        time = np.arange(0, mc.STOP, 1e-4)
+        rest = -1e-3
+        aout = 1.5 + rest + start_offset * np.exp(-time / 0.01)
+        files = {
+            "response.txt": "\n".join(f"{f} {z.real} {f} {z.imag}" for f, z in zip(frequency, response)),
+            "sweep.txt": "\n".join(f"{x} {3.0 if x < rest else 0.0} {x} 3.0" for x in levels),
+            "operating.txt": ".ic v(aout) = 1.499\n",
+            "confirm.txt": "\n".join(f"{t} 0 {t} 3.0 {t} {a} {t} 1.5" for t, a in zip(time, aout)),
+        }
+        log = "aout_rest = -0.001\nservo_b = -0.001\nchain_gain = 221.0\n"
+        monkeypatch.setattr(mc, "run", fake_run(log, files, tmp_path))
+        monkeypatch.setattr(mc, "settled_nodesets", lambda *args: ".nodeset v(aout)=1.5")
+
+    def test_start_away_from_rest_is_refused(self, tmp_path, monkeypatch, capsys):
+        self.recorded(tmp_path, monkeypatch, -0.275)
+        assert mc.main() == 1
+        assert "starts with AOUT" in capsys.readouterr().err
+
+    def test_start_at_rest_gives_figures(self, tmp_path, monkeypatch, capsys):
+        self.recorded(tmp_path, monkeypatch, 0.0)
+        assert mc.main() == 0
+        out = capsys.readouterr().out
+        assert "confirm = 0" in out
+        assert float(out.split("thr_uv = ")[1].split()[0]) == pytest.approx(
+            (0.014 + 1e-3 + 0.05e-3) / float(out.split("beat_gain = ")[1].split()[0]) * 1e6, rel=0.01)
