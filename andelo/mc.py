@@ -5,7 +5,7 @@ point an .ac sweep gives the chain's response, whose 120 Hz gain must be the cha
 beat gain (AOUT's peak per unit beat) follows from it and the beat's shape. A DC sweep of VTH
 down through AOUT's rest finds the comparator's trip. The threshold at AOUT is how far VTH had
 to come down from its place, VREF + dth, before the comparator tripped; divided by the beat gain
-it is the beat amplitude that just trips. One transient from that operating point (its node voltages as initial conditions) confirms:
+it is the beat amplitude that just trips. One transient from that operating point (its node voltages held as initial conditions) confirms:
 a beat of 1.1 times that amplitude gives exactly one pulse, and one of 0.9 times gives none.
 
 The sweep is left out where the gain is not the channel's, since from a dead state each of its
@@ -121,7 +121,7 @@ Vth VTH MID dc {{dth}}
 .control
 {steady_sources(1)}
 save v(det) v(vdd) v(aout) v(mid)
-tran 50u {STOP} 0 0.5m uic
+tran 50u {STOP} 0 0.5m
 wrdata confirm.txt v(det) v(vdd) v(aout) v(mid)
 .endc"""), folder)
         time, (det, supply, aout, mid) = read_wrdata(folder / "confirm.txt", 4)
