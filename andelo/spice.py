@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +14,27 @@ FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simula
 
 class SimulationError(RuntimeError):
     """ngspice failed, or did not print what the bench needs."""
+
+
+class StateError(SimulationError):
+    """The simulated circuit is not in the channel's working state, so its figures are not the channel's."""
+
+
+GAIN_HIGH_RANGE = (100.0, 400.0)
+
+
+def check_chain_gain(gain, log=""):
+    """Refuse an operating point whose 120 Hz chain gain (high range, V/V) is not the channel's.
+
+    A failed operating point falls back to a transient one, which can leave the linear chain in
+    a dead state that still gives figures.
+    """
+    low, high = GAIN_HIGH_RANGE
+    if not low <= gain <= high:
+        fallback = " after ngspice fell back to a transient operating point" if "Transient op" in log else ""
+        raise StateError(f"the chain gain at 120 Hz is {gain:.4g} V/V{fallback}, outside {low:g} to {high:g} V/V "
+                         "in the high range: the operating point is not the channel's, so no figure is printed")
+    return gain
 
 
 def setting(name):
@@ -35,22 +57,38 @@ def corner_deck(body):
     ]) + "\n"
 
 
+SETTLE_STEPS = (0.5e-3, 0.4e-3)
+"""Largest steps of the power-up run, the second for a retry: where it stalls depends on the path."""
+
+
 def settled_nodesets(folder, range_level, settle=0.4):
     """Node voltages of the channel after a power-up transient, as .nodeset lines for an operating point.
 
     ngspice finds no operating point of the whole channel from scratch (its servo integrators run on
-    pA), but it does from the settled state of a power-up transient.
+    pA), but it does from the settled state of a power-up transient. Only the operating point that
+    follows gives figures, so a power-up that stalls is run once more with another largest step.
     """
     folder = Path(folder)
-    run("settle", corner_deck(f"""* power-up to the quiet state
+    for attempt, step in enumerate(SETTLE_STEPS):
+        try:
+            run("settle", corner_deck(f"""* power-up to the quiet state
 .param range_level={range_level}
-.include {BENCHES / 'threshold.spice'}
+
+* The parked threshold keeps DET low once AOUT has come near VREF, since the comparator's
+* edges can stall the power-up. VTH on VDD is no use: it leaves DET latched either way.
+.include {BENCHES / 'threshold_parked.spice'}
 Vsig ESIG VREF 0
 .control
 save v(aout)
-tran 50u {settle} 0 0.5m uic
+tran 50u {settle} 0 {step:g} uic
 wrnodev settled.txt
 .endc"""), folder)
+            break
+        except SimulationError as error:
+            if attempt + 1 == len(SETTLE_STEPS):
+                raise
+            print(f"power-up stalled, run again with a largest step of {SETTLE_STEPS[attempt + 1]:g} s: {error}",
+                  file=sys.stderr)
     lines = (folder / "settled.txt").read_text().splitlines()
     sets = [".nodeset" + line[3:] for line in lines if line.startswith(".ic ")]
     if len(sets) < 10:
@@ -61,6 +99,17 @@ wrnodev settled.txt
 LINEAR = ".options rshunt=1e14 itl1=1000"
 """For the operating point from nodesets: 10 fS from every node to ground holds the inner nodes of
 switched-off units, and the first Newton iterations may take long steps."""
+
+
+def steady_sources(range_level):
+    """alter lines that hold the fixture's supply, reference, bias and RANGE at their final values.
+
+    The fixture ramps them up from 0 V at the start of a transient. A transient that starts from
+    a settled operating point needs them steady, or its own operating point is taken at 0 V.
+    """
+    vdd, ibias = float(setting("VDD")), float(setting("IBIAS"))
+    return "\n".join(f"alter @{source}[pwl] = [ 0 {value:.9g} 10 {value:.9g} ]" for source, value in
+                     (("vdd", vdd), ("vmid", vdd / 2), ("ibias", ibias), ("vrange", range_level * vdd)))
 
 
 def run(name, deck, folder):
