@@ -18,6 +18,7 @@ VD VD 0 dc 0 ac 1 sin(0 0.05 120)
 EP_S INP_S REF VD 0 0.5
 EN_S INN_S REF VD 0 -0.5
 EP_A INP_A REF VD 0 1
+EO_L OUT_L REF VD 0 1
 
 * one VB line a unit, as each block makes its own
 .subckt vbline VB VDD
@@ -44,11 +45,23 @@ VS4 VDD4 VDD 0
 XU4 INP_A REF OUT4 VB4 VDD4 0 ota_wide
 VO4 OUT4 REF 0
 
+* load orientation: INP at VREF, INN tied to the output, which the drive swings
+XVB5 VB5 VDD vbline
+VS5 VDD5 VDD 0
+XU5 REF OUT5 OUT5 VB5 VDD5 0 ota_narrow
+VO5 OUT5 OUT_L 0
+XVB6 VB6 VDD vbline
+VS6 VDD6 VDD 0
+XU6 REF OUT6 OUT6 VB6 VDD6 0 ota_wide
+VO6 OUT6 OUT_L 0
+
 * output currents as voltages for .noise (1 V per nA)
 HN1 NO1 0 VO1 1e9
 HN2 NO2 0 VO2 1e9
 HN3 NO3 0 VO3 1e9
 HN4 NO4 0 VO4 1e9
+HN5 NO5 0 VO5 1e9
+HN6 NO6 0 VO6 1e9
 
 .options method=gear reltol=1e-5 abstol=1e-15
 
@@ -72,7 +85,7 @@ foreach sign 1 -1
   if error gt 1e-6
     echo ERROR: the $side sweep left its source values, figures withheld
   else
-    foreach k 1 2 3 4
+    foreach k 1 2 3 4 5 6
       if $k eq 1
         set u = narrow_sym
       end
@@ -85,12 +98,18 @@ foreach sign 1 -1
       if $k eq 4
         set u = wide_asym
       end
+      if $k eq 5
+        set u = narrow_load
+      end
+      if $k eq 6
+        set u = wide_load
+      end
       let iout = i(VO$k)
-      let g0 = (4*iout[1] - 3*iout[0] - iout[2]) / (2*h)
-      let f50 = (iout[11] - iout[9]) / (2*h) / g0
-      let f60 = (iout[13] - iout[11]) / (2*h) / g0
-      let f200 = (iout[41] - iout[39]) / (2*h) / g0
-      let f400 = (iout[81] - iout[79]) / (2*h) / g0
+      let g0 = abs((4*iout[1] - 3*iout[0] - iout[2]) / (2*h))
+      let f50 = abs((iout[11] - iout[9]) / (2*h)) / g0
+      let f60 = abs((iout[13] - iout[11]) / (2*h)) / g0
+      let f200 = abs((iout[41] - iout[39]) / (2*h)) / g0
+      let f400 = abs((iout[81] - iout[79]) / (2*h)) / g0
       if h gt 0
         echo {$u}_gm0 = $&g0
       end
@@ -108,11 +127,11 @@ foreach amp 50 200 400
   let peak = $amp/1000
   alter @VD[sin] = [ 0 $&peak 120 ]
   tran 10.41667u 16.66667m 0 10.41667u
-  linearize i(VO1) i(VO2) i(VO3) i(VO4)
+  linearize i(VO1) i(VO2) i(VO3) i(VO4) i(VO5) i(VO6)
   let t = time
   let w = 2*pi*120
   let sel = (t ge 1/120 - 1u) and (t lt 2/120 - 5u)
-  foreach k 1 2 3 4
+  foreach k 1 2 3 4 5 6
     if $k eq 1
       set u = narrow_sym
     end
@@ -124,6 +143,12 @@ foreach amp 50 200 400
     end
     if $k eq 4
       set u = wide_asym
+    end
+    if $k eq 5
+      set u = narrow_load
+    end
+    if $k eq 6
+      set u = wide_load
     end
     let y = i(VO$k) * sel
     let a1 = mean(y*sin(w*t))
@@ -144,7 +169,7 @@ foreach amp 50 200 400
 end
 
 * input-referred noise density at 120 Hz
-foreach k 1 2 3 4
+foreach k 1 2 3 4 5 6
   if $k eq 1
     set u = narrow_sym
   end
@@ -156,6 +181,12 @@ foreach k 1 2 3 4
   end
   if $k eq 4
     set u = wide_asym
+  end
+  if $k eq 5
+    set u = narrow_load
+  end
+  if $k eq 6
+    set u = wide_load
   end
   noise v(NO$k) VD lin 1 120 120
   let vn = mean(inoise_spectrum)

@@ -11,10 +11,11 @@
 X1 INP INN OUT VB VDD VSS ota_k wpair=8u lpair=4u wdif=5.5u ldif=16u wtail=2u ltail=10u wnm=0.5u lnm=50u wpm=0.5u lpm=50u
 .ends ota_narrow
 
-* Wide: moderate inversion, pair composite 0.5u/50u, diffusers 0.5u/320u (m = 6.4).
-* gm 23 nS at 15 nA (k = 1.5 /V), within 1% to +-400 mV, symmetric or with one input held at VREF.
-* The pair is wider than a strong-inversion design would take, so that its source stays under
-* the tail's limit with an input at VREF + 400 mV at ss_cold 2.7 V.
+* Wide: moderate inversion, pair composite 0.35u/49u, diffusers 0.35u/345u (m = 7.0).
+* gm 24.6 nS at 15 nA, flat within 4% to +-400 mV and HD3 under 0.3% at 400 mV and 120 Hz in the
+* load orientation, at tt, ss_cold and ss_hot.
+* Minimum width: at 120 Hz the diffuser's gate charge, which follows the input, distorts more than
+* the DC curve does, so the gate area is kept as small as the ratio allows.
 .subckt ota_wide INP INN OUT VB VDD VSS
-X1 INP INN OUT VB VDD VSS ota_k wpair=0.5u lpair=25u wdif=0.5u ldif=320u wtail=2u ltail=10u wnm=0.5u lnm=50u wpm=0.5u lpm=50u
+X1 INP INN OUT VB VDD VSS ota_k wpair=0.35u lpair=24.5u wdif=0.35u ldif=345u wtail=2u ltail=10u wnm=0.5u lnm=50u wpm=0.5u lpm=50u
 .ends ota_wide

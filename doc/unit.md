@@ -13,48 +13,53 @@ Blocks instantiate one of two sizings from cells/units.spice.
 
 | sizing | pair unit (x2) | diffuser (x1) | mirrors (NMOS x4, PMOS x2) | tail | use |
 |---|---|---|---|---|---|
-| ota_narrow | 8u/4u | 5.5u/16u | 0.5u/50u | 2u/10u | gain_in, bpf: nodes swing under 40 mV |
-| ota_wide | 0.5u/25u | 0.5u/320u | 0.5u/50u | 2u/10u | amp: nodes swing up to 400 mV |
+| ota_narrow | 8u/4u | 5.5u/16u | 0.5u/50u | 2u/10u | gain_in, bpf, amplifier stage A: nodes swing at most 50 mV |
+| ota_wide | 0.35u/24.5u | 0.35u/345u | 0.5u/50u | 2u/10u | amplifier stage B: AOUT swings 400 mV |
 
 The narrow unit runs in weak inversion with a diffuser ratio near 2.9, where the cubic term cancels.
-The wide unit runs in moderate inversion. Its pair is kept wider than a strong-inversion design
-would use, so that at ss_cold 2.7 V, with one input at VREF + 400 mV, the common source stays below
-the point where the tail leaves saturation. The mirrors are long, minimum-width devices in strong
-inversion. Their current noise is well below what weak-inversion mirrors would add, and their gate
-area is small enough to keep the mirror poles far above 120 Hz. A mirror pole in the low kHz adds
-distortion at 120 Hz even when the DC gm curve is flat.
+The wide unit runs in moderate inversion with a diffuser ratio of 7.0. That ratio was chosen with
+the wells on the sources, by sweeping the diffuser length for the smallest HD3 at 400 mV in the
+load orientation at tt, ss_cold and ss_hot. Its devices are at minimum width. At 120 Hz the gate
+charge of the long diffuser, which follows the input, adds more distortion than the DC curve
+does (at tt, a quasi-static drive gives a few hundredths of a percent of HD3 where 120 Hz gives
+0.3%), so the gate area is kept as small as the ratio allows. The mirrors are long, minimum-width
+devices in strong inversion. Their current noise is well below what weak-inversion mirrors would
+add, and their gate area is small enough to keep the mirror poles far above 120 Hz.
 
 ## Figures
 
-Schematic, benches/unit.sp run by hand with ngspice, at tt (3.0 V, 27 C) and ss_cold (2.7 V, 0 C,
-mos_ss), on the netlist as committed (single diffusers, wells on the sources). The tail reference is
-0.75 ibias, so 15 nA at tt and 13.65 nA at ss_cold. Flatness is the small-signal gm at +v and -v
-divided by gm at 0; "INN at VREF" drives one input only, as a gain stage's load unit sees it. HD3 is
-for a 120 Hz sine of the given peak with the output held at VREF. Noise is input-referred at
-120 Hz, flicker included. Supply current is the mean over 50 ms of a quiet transient.
+Schematic, benches/unit.sp run by hand with ngspice at tt (3.0 V, 27 C, mos_tt), ss_cold
+(2.7 V, 0 C, mos_ss) and ss_hot (2.7 V, 70 C, mos_ss), with the corner's ibias. The tail reference is
+0.75 ibias, so 15 nA at tt, 13.65 nA at ss_cold and 17.2 nA at ss_hot. Flatness is the small-signal
+gm at +v and -v divided by gm at 0. The drives are symmetric (INP and INN each take half), one input
+(INN at VREF), and the load orientation (INP at VREF, INN tied to OUT, and OUT driven), which is how
+a gain stage's load unit sees its swing. HD3 is for a 120 Hz sine of the given peak. Noise is
+input-referred at 120 Hz, flicker included. Supply current is the mean over 50 ms of a quiet
+transient.
 
 | unit | drive | corner | gm0 (nS) | flat 60 mV | flat 400 mV | HD3 50 mV (%) | HD3 200 mV (%) | HD3 400 mV (%) | noise (uV/rtHz) | supply (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | narrow | symmetric | tt | 118.5 | 0.940/0.940 | - | 0.090 | 14.2 | 26.8 | 0.85 | 30.0 |
-| narrow | INN at VREF | tt | 118.5 | 0.939/0.940 | - | 0.090 | 14.2 | 26.8 | 0.85 | 30.0 |
+| narrow | load | tt | 118.5 | 0.940/0.940 | - | 0.089 | 14.2 | 26.8 | 0.85 | 30.0 |
 | narrow | symmetric | ss_cold | 117.8 | 0.913/0.913 | - | 0.176 | 16.2 | 27.8 | 0.81 | 27.3 |
-| wide | symmetric | tt | 29.3 | 0.999/0.999 | 0.878/0.879 | 0.009 | 0.110 | 0.59 | 3.12 | 30.0 |
-| wide | INN at VREF | tt | 29.3 | 0.999/0.999 | 0.877/0.879 | 0.009 | 0.111 | 0.59 | 3.12 | 30.0 |
-| wide | symmetric | ss_cold | 29.0 | 0.998/0.998 | 0.800/0.800 | 0.011 | 0.124 | 0.96 | 2.99 | 27.3 |
-| wide | INN at VREF | ss_cold | 29.0 | 0.998/0.999 | 0.797/0.801 | 0.011 | 0.125 | 0.97 | 2.99 | 27.3 |
+| narrow | symmetric | ss_hot | 117.1 | 0.963/0.964 | - | 0.054 | 11.0 | 24.7 | 0.92 | 34.3 |
+| wide | symmetric | tt | 24.6 | 0.999/0.999 | 0.990/0.990 | 0.005 | 0.066 | 0.221 | 3.73 | 30.0 |
+| wide | INN at VREF | tt | 24.6 | 0.999/0.999 | 0.989/0.991 | 0.005 | 0.066 | 0.221 | 3.73 | 30.0 |
+| wide | load | tt | 24.6 | 0.999/0.999 | 0.989/0.990 | 0.006 | 0.084 | 0.280 | 3.73 | 30.0 |
+| wide | symmetric | ss_cold | 24.4 | 0.999/0.999 | 0.960/0.960 | 0.006 | 0.073 | 0.238 | 3.57 | 27.3 |
+| wide | load | ss_cold | 24.4 | 0.999/0.999 | 0.958/0.960 | 0.007 | 0.095 | 0.298 | 3.56 | 27.3 |
+| wide | symmetric | ss_hot | 23.8 | 0.999/0.999 | 1.002/1.003 | 0.005 | 0.062 | 0.161 | 4.14 | 34.3 |
+| wide | load | ss_hot | 23.8 | 0.999/0.999 | 1.009/1.003 | 0.005 | 0.072 | 0.215 | 4.14 | 34.3 |
 
-Before the wells were moved onto the sources (wells on VDD, diffusers as 4-series chains of the
-same total size), the same bench gave the wide unit within 1% to +-400 mV with HD3 0.19% at tt and
-0.22% at ss_cold, and the narrow unit within 2% to +-60 mV. Tying the wells to the sources removes
-the body effect that the diffuser ratios were chosen with, so both units now compress: the wide
-unit loses 12% of its gm at 400 mV at tt and 20% at ss_cold. The ratios have not been re-chosen
-yet for the new wells; the THD rows of the channel show the cost (README).
+The wide unit's HD3 at 400 mV in the load orientation is 0.28% at tt, 0.30% at ss_cold and 0.22%
+at ss_hot, inside the 0.35% that stage B's load is allowed. The first sizing after the wells moved
+onto the sources (0.5u/25u pair units, 0.5u/320u diffusers, m = 6.4) lost 12% of its gm at 400 mV
+at tt and 20% at ss_cold, with HD3 of 0.59% and 0.96%. The narrow unit compresses past 60 mV
+and is used where nodes swing less than that.
 
-## Headroom of the wide unit and the attenuator
+## Headroom of the wide unit
 
-With the first sizing the wide unit held 400 mV with one input at VREF at ss_cold 2.7 V, and the
-plan's capacitive attenuator was not needed; the margin was thin (gm down 4% at +430 mV, limited
-by the tail's source-drain voltage). With the wells on the sources the wide unit no longer holds
-400 mV within 5% at either corner, because of its diffuser ratio rather than its headroom (the
-symmetric and one-sided drives give the same figures). The decision between a re-chosen ratio and
-the attenuator is open and listed in signoff/pending.
+At ss_cold 2.7 V in the load orientation, with INN at VREF + 400 mV, the wide unit's gm is 4% under
+its value at rest. A tail leaving saturation shows the other way, as a gm that rises with the input
+(the first wide sizing rose 34% at +200 mV), so the unit holds 400 mV with margin and the
+amplifier needs no capacitive attenuator.
