@@ -1,54 +1,69 @@
-* Andelo amplifier: two OTA-ratio stages, each with its own DC servo
+* Andelo amplifier: two unit-ratio stages, each with its own DC servo
 
 .subckt amp IN AOUT RANGE RANGEB VREF IREF ISRVA ISRVB VDD VSS
 
-* tail bias line
+* tail bias line, 7.5 nA a tail
 XBD1 IREF IREF VDD VDD sg13_hv_pmos w=2u l=10u
 XBD2 IREF IREF VDD VDD sg13_hv_pmos w=2u l=10u
 
-* stage A bias line at four times the reference, for noise and for the pole on OA
-XSC1 NB IREF VDD VDD sg13_hv_pmos w=2u l=10u
-XSN0 NB NB VSS VSS sg13_hv_nmos w=2u l=10u
-XSN1 VBA NB VSS VSS sg13_hv_nmos w=2u l=10u
-XSN2 VBA NB VSS VSS sg13_hv_nmos w=2u l=10u
-XSN3 VBA NB VSS VSS sg13_hv_nmos w=2u l=10u
-XSN4 VBA NB VSS VSS sg13_hv_nmos w=2u l=10u
-XSN5 VBA NB VSS VSS sg13_hv_nmos w=2u l=10u
-XSN6 VBA NB VSS VSS sg13_hv_nmos w=2u l=10u
-XSN7 VBA NB VSS VSS sg13_hv_nmos w=2u l=10u
-XSN8 VBA NB VSS VSS sg13_hv_nmos w=2u l=10u
-XBA1 VBA VBA VDD VDD sg13_hv_pmos w=2u l=10u
-XBA2 VBA VBA VDD VDD sg13_hv_pmos w=2u l=10u
+* stage A inputs, 5 narrow units
+XA1 IN VREF OA IREF VDD VSS ota_narrow
+XA2 IN VREF OA IREF VDD VSS ota_narrow
+XA3 IN VREF OA IREF VDD VSS ota_narrow
+XA4 IN VREF OA IREF VDD VSS ota_narrow
+XA5 IN VREF OA IREF VDD VSS ota_narrow
 
-* stage A inputs, 5 units
-XA1 IN VREF OA VBA VDD VSS ota_wide
-XA2 IN VREF OA VBA VDD VSS ota_wide
-XA3 IN VREF OA VBA VDD VSS ota_wide
-XA4 IN VREF OA VBA VDD VSS ota_wide
-XA5 IN VREF OA VBA VDD VSS ota_wide
+* stage A load on VREF, and servo A's injection unit from SA
+* The load's input is VREF rather than SA: a gate on SA whose channel follows OA would feed
+* OA back into the servo node and raise the gain.
+XAL1 VREF OA OA IREF VDD VSS ota_narrow
+XAI SA VREF OA IREF VDD VSS ota_narrow
 
-* stage A load, referred to SA
-XAL SA OA OA VBA VDD VSS ota_wide
+* low-range load slices, 3 units on their own VB line
+XAL2 VREF OA OA VBX VDD VSS ota_narrow
+XAL3 VREF OA OA VBX VDD VSS ota_narrow
+XAL4 VREF OA OA VBX VDD VSS ota_narrow
 
-* OA wiring
+* VB line of the slices: a copy of IREF through an NMOS mirror, switched at the copy
+* The slices get a diode of their own so that switching them never moves the shared VB line.
+XXC1 XC IREF VDD VDD sg13_hv_pmos w=2u l=10u
+XXC2 XC IREF VDD VDD sg13_hv_pmos w=2u l=10u
+XXS XN RANGE XC VDD sg13_hv_pmos w=1u l=1u
+XXN1 XN XN VSS VSS sg13_hv_nmos w=2u l=20u
+XXN2 VBX XN VSS VSS sg13_hv_nmos w=2u l=20u
+XXD1 VBX VBX VDD VDD sg13_hv_pmos w=2u l=10u
+XXD2 VBX VBX VDD VDD sg13_hv_pmos w=2u l=10u
+XXU VBX RANGEB VDD VDD sg13_hv_pmos w=1u l=1u
+
+* OA band limit with the load's gm, 30 pF
+XCOA1 OA VREF cap_cmim w=70.7u l=70.7u
+XCOA2 OA VREF cap_cmim w=70.7u l=70.7u
+XCOA3 OA VREF cap_cmim w=70.7u l=70.7u
+XCOA4 OA VREF cap_cmim w=70.7u l=70.7u
 XPOA OA VSS cparasitic c=20f
 
-* servo A tail
+* servo A tail: 1 unit, 4 in the low range so that the servo's corner follows the load
 XSAD ISRVA ISRVA VDD VDD sg13_hv_pmos w=4u l=20u
-XSAT SAT ISRVA VDD VDD sg13_hv_pmos w=4u l=20u
+XSAT1 SAT ISRVA VDD VDD sg13_hv_pmos w=4u l=20u
+XSAT2 SATX ISRVA VDD VDD sg13_hv_pmos w=4u l=20u
+XSAT3 SATX ISRVA VDD VDD sg13_hv_pmos w=4u l=20u
+XSAT4 SATX ISRVA VDD VDD sg13_hv_pmos w=4u l=20u
+XSAS SAT RANGE SATX VDD sg13_hv_pmos w=1u l=1u
 
 * servo A pair and mirror; OA on the output side, so SA falls when OA rises
+* The mirror is short: on 20 pA its pole must stay well above 120 Hz, since the lag it gives
+* the servo's 120 Hz ripple on SA comes back into OA in phase and raises the gain.
 XSAP1 SAD VREF SAT SAT sg13_hv_pmos w=4u l=20u
 XSAP2 SA OA SAT SAT sg13_hv_pmos w=4u l=20u
-XSAN1 SAD SAD VSS VSS sg13_hv_nmos w=4u l=20u
-XSAN2 SA SAD VSS VSS sg13_hv_nmos w=4u l=20u
+XSAN1 SAD SAD VSS VSS sg13_hv_nmos w=2u l=5u
+XSAN2 SA SAD VSS VSS sg13_hv_nmos w=2u l=5u
 
-* servo A capacitor, lower plate on VREF
-XCSA1 SA VREF cap_cmim w=57.7u l=57.7u
-XCSA2 SA VREF cap_cmim w=57.7u l=57.7u
+* servo A capacitor, 7.5 pF with its lower plate on VREF: 5 Hz at 20 pA
+XCSA1 SA VREF cap_cmim w=50u l=50u
+XCSA2 SA VREF cap_cmim w=50u l=50u
 XPSA SA VSS cparasitic c=20f
 
-* stage B inputs, 8 units
+* stage B inputs, 8 wide units
 XB1 OA VREF AOUT IREF VDD VSS ota_wide
 XB2 OA VREF AOUT IREF VDD VSS ota_wide
 XB3 OA VREF AOUT IREF VDD VSS ota_wide
@@ -58,18 +73,12 @@ XB6 OA VREF AOUT IREF VDD VSS ota_wide
 XB7 OA VREF AOUT IREF VDD VSS ota_wide
 XB8 OA VREF AOUT IREF VDD VSS ota_wide
 
-* stage B load, 1 unit always on and 3 for the low range
-XBL1 SB AOUT AOUT IREF VDD VSS ota_wide
-XBL2 SB AOUT AOUT VBX VDD VSS ota_wide
-XBL3 SB AOUT AOUT VBX VDD VSS ota_wide
-XBL4 SB AOUT AOUT VBX VDD VSS ota_wide
+* stage B load on VREF, and servo B's injection unit from SB
+XBL VREF AOUT AOUT IREF VDD VSS ota_wide
+XBI SB VREF AOUT IREF VDD VSS ota_wide
 
-* range switch of the extra load tails
-XRP VBX RANGEB VDD VDD sg13_hv_pmos w=1u l=1u
-XRTN IREF RANGEB VBX VSS sg13_hv_nmos w=1u l=1u
-XRTP IREF RANGE VBX VDD sg13_hv_pmos w=1u l=1u
-
-* AOUT wiring
+* AOUT band limit with the load's gm, 7 pF
+XCAO1 AOUT VREF cap_cmim w=68.3u l=68.3u
 XPAO AOUT VSS cparasitic c=20f
 
 * servo B tail
@@ -96,9 +105,9 @@ XSBN2B SBN3 SBD VSS VSS sg13_hv_nmos w=10u l=25u
 XSBN2C SB SBD SBN4 VSS sg13_hv_nmos w=10u l=25u
 XSBN2D SBN4 SBD VSS VSS sg13_hv_nmos w=10u l=25u
 
-* servo B capacitor, lower plate on VREF
-XCSB1 SB VREF cap_cmim w=57.7u l=57.7u
-XCSB2 SB VREF cap_cmim w=57.7u l=57.7u
+* servo B capacitor, 7.5 pF with its lower plate on VREF
+XCSB1 SB VREF cap_cmim w=50u l=50u
+XCSB2 SB VREF cap_cmim w=50u l=50u
 XPSB SB VSS cparasitic c=20f
 
 .ends amp
