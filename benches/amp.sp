@@ -45,7 +45,7 @@ set num_threads=1
 foreach rng 1 0
   alterparam range=$rng
   reset
-  optran 0 0 0 200u 150m 0
+  optran 0 0 0 100u 150m 0
   ac dec 40 0.1 100k
   let gain = mag(v(aout)/v(in))
   let gain_a = mag(v(xamp.oa)/v(in))
@@ -87,7 +87,7 @@ end
 * output noise of the amplifier alone, high range
 alterparam range=1
 reset
-optran 0 0 0 200u 150m 0
+optran 0 0 0 100u 150m 0
 noise v(aout,vref) vin dec 20 0.1 10k
 setplot noise2
 let aout_noise_mv = onoise_total*1e3
@@ -99,7 +99,7 @@ foreach rng 1 0
   alterparam range=$rng
   alterparam vin_pk=0
   reset
-  optran 0 0 0 200u 150m 0
+  optran 0 0 0 100u 150m 0
   op
   let rest = v(aout) - v(vref)
   set rest = "$&rest"
@@ -109,7 +109,7 @@ foreach rng 1 0
     alterparam vin_pk=$drive_lo
   end
   reset
-  optran 0 0 0 200u 150m 0
+  optran 0 0 0 100u 150m 0
   tran 20.8333u 200m 150m
   linearize v(aout) v(vref) v(xamp.oa)
   let out = v(aout) - v(vref)
@@ -152,7 +152,7 @@ foreach rng 1 0
   alterparam vin_pk=0
   alterparam ramp=1
   reset
-  optran 0 0 0 200u 150m 0
+  optran 0 0 0 100u 150m 0
   tran 50u 400m 0 0.5m uic
   let out = v(aout) - v(vref)
   let sa = v(xamp.sa) - v(vref)
