@@ -110,13 +110,14 @@ def deck(loop, range_level, netlist_file):
     """A deck for one loop: the broken block, biased by the bias tree from IBIAS, at the corner."""
     cell, _, _, node, seen = LOOPS[loop]
     if cell == "gain_in.spice":
-        # The filter's input unit as the load on GOUT, its output held at VREF.
+        # The filter's input unit as the load on GOUT. Its output is held by a source of its own:
+        # into VREF's 10 kOhm it would move the load's INP and close a second loop.
         circuit = """Rtip VREF ELECP {rsrc/2}
 Rring VREF ELECN {rsrc/2}
 Xgain ELECP ELECN GOUT VREF IGAIN VDD 0 gain_in
 XBP IBPF IBPF VDD VDD sg13_hv_pmos w=2u l=10u
 Xfilter GOUT VREF FILTER IBPF VDD 0 ota_narrow
-Vfilter FILTER VREF 0
+Vfilter FILTER 0 {vdd/2}
 XwG GOUT 0 cparasitic c=30f"""
         probe = "xgain"
         settings = [".options method=gear reltol=1e-4", ".control", "set num_threads=1"]
