@@ -28,8 +28,9 @@ LOOPS = {
 RANGES = {"hi": 1, "lo": 0}
 
 # The amplifier's servos run on pA, so Newton finds no operating point for it: the amplifier's
-# operating point is the end of a transient from 0 V.
-OPERATING_POINT = "optran 0 0 0 100u 150m 0"
+# operating point is the end of a 150 ms transient from 0 V. That transient can stop with
+# 'timestep too small' at one fixed step and pass at another, so a few steps are tried in turn.
+OPERATING_STEPS = ["100u", "200u", "70u", "150u"]
 
 
 def broken(netlist, instances, pin, node):
@@ -106,7 +107,7 @@ def worst(margins):
     return name, margins[name]
 
 
-def deck(loop, range_level, netlist_file):
+def deck(loop, range_level, netlist_file, step=OPERATING_STEPS[0]):
     """A deck for one loop: the broken block, biased by the bias tree from IBIAS, at the corner."""
     cell, _, _, node, seen = LOOPS[loop]
     if cell == "gain_in.spice":
@@ -129,7 +130,7 @@ XwA AOUT 0 cparasitic c=30f
 Caout AOUT 0 0.5p"""
         probe = "xamp"
         settings = [".options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-15", ".control", "set num_threads=1",
-                    OPERATING_POINT]
+                    f"optran 0 0 0 {step} 150m 0"]
     lines = [
         f"* stab: {loop} loop, range level {range_level}",
         f".include {setting('HEADER')}",
@@ -158,7 +159,13 @@ def measure(folder, loop, range_name):
     netlist_file = folder / f"{loop}_{cell}"
     netlist_file.write_text(broken((CELLS / cell).read_text(), instances, pin, node))
     name = f"{loop}_{range_name}"
-    run(name, deck(loop, RANGES[range_name], netlist_file), folder)
+    for step in OPERATING_STEPS:
+        try:
+            run(name, deck(loop, RANGES[range_name], netlist_file, step), folder)
+            break
+        except SimulationError as error:
+            if "Transient op failed" not in str(error) or step == OPERATING_STEPS[-1]:
+                raise
     loop_file = folder / "loop.txt"
     frequency, (real, imaginary) = read_wrdata(loop_file, 2)
     loop_file.rename(folder / f"{name}.txt")
