@@ -1,4 +1,4 @@
-bpf: biquad corners, driven by the input stage and loaded by stage A
+bpf: biquad corners, biased from IBIAS, driven by the input stage and loaded by the amplifier
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -7,6 +7,8 @@ bpf: biquad corners, driven by the input stage and loaded by stage A
 .include ../cells/units.spice
 .include ../cells/gain_in.spice
 .include ../cells/bpf.spice
+.include ../cells/bias.spice
+.include ../cells/amp.spice
 
 .param vdd=3.0 ibias=20n dth=0.014 rsrc=20k
 
@@ -15,6 +17,7 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 VREFS VREFS 0 {vdd/2}
 RREF VREFS VREF 10k
+CREF VREF 0 1n
 
 * electrode, returned to VREF
 VEP SP VREF dc 0 ac 0.5
@@ -22,28 +25,35 @@ VEN SN VREF dc 0 ac 0.5 180
 RSP SP ELP {rsrc/2}
 RSN SN ELN {rsrc/2}
 
-* block references
-* Ideal sinks at the bias tree's ratios of IBIAS: 15, 7 and 15 nA of 20 nA.
-IGAIN IGAIN 0 {0.75*ibias}
-IBPF IBPF 0 {0.35*ibias}
-IAMP IAMP 0 {0.75*ibias}
+* bias tree from IBIAS, as in the chain
+IBIAS IBIAS 0 {ibias}
+XBIAS IBIAS IGAIN IBPF IAMP ICMP ISRVA ISRVB VDD VSS bias
 
 * input stage and filter
 XGAIN ELP ELN IN VREF IGAIN VDD VSS gain_in
 XBPF IN BP LP VREF IBPF VDD VSS bpf
 
-* stage A as the load
-XA1 BP VREF SA IAMP VDD VSS ota_wide
-XA2 BP VREF SA IAMP VDD VSS ota_wide
-XA3 BP VREF SA IAMP VDD VSS ota_wide
-XA4 BP VREF SA IAMP VDD VSS ota_wide
-XA5 BP VREF SA IAMP VDD VSS ota_wide
-XAL VREF SA SA IAMP VDD VSS ota_wide
-XAB1 IAMP IAMP VDD VDD sg13_hv_pmos w=2u l=10u
-XAB2 IAMP IAMP VDD VDD sg13_hv_pmos w=2u l=10u
+* the chain's amplifier as the load on BP, high range
+VRANGE RANGE 0 {vdd}
+VRANGEB RANGEB 0 0
+XAMP BP AOUT RANGE RANGEB VREF IAMP ISRVA ISRVB VDD VSS amp
+CAOUT AOUT 0 0.5p
+
+* the comparator's reference sink, fed as the comparator's bias diode would
+XCMPD ICMP ICMP VDD VDD sg13_hv_pmos w=2u l=10u
+
+* wire loads between blocks, as in the chain
+XWG IN VSS cparasitic c=30f
+XWB BP VSS cparasitic c=30f
+
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-15
 
 .control
 set num_threads=1
+
+* The amplifier's servos run on pA and Newton finds no operating point: it is the end of a
+* 150 ms transient from 0 V.
+optran 0 0 0 100u 150m 0
 ac dec 200 10 1k
 
 * BP against the filter's input
