@@ -19,27 +19,27 @@ build/.deps: requirements.txt
 	touch $@
 
 # Benches at one corner, through the sign-off tool's corner set-up
-tb: deps netlist
+tb: deps netlist layout
 	signoff sim $(CONFIG) tb_$(RANGE) --corner $(CORNER)
 
-ac: deps netlist
+ac: deps netlist layout
 	signoff sim $(CONFIG) ac_$(RANGE) --corner $(CORNER)
 
-noise: deps netlist
+noise: deps netlist layout
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 
-thd: deps netlist
+thd: deps netlist layout
 	signoff sim $(CONFIG) thd_$(RANGE) --corner $(CORNER) $(if $(AMP),--at peak=$(AMP))
 
-mc: deps netlist
+mc: deps netlist layout
 	signoff sim $(CONFIG) mc --samples 30
 
-startup: deps netlist
+startup: deps netlist layout
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
 # The noisy detection run with eight seeds, outside CI: pulses and the expected false crossings of each
 SEEDS ?= 1 2 3 4 5 6 7 8
-tbn-seeds: deps netlist
+tbn-seeds: deps netlist layout
 	@status=0; for seed in $(SEEDS); do \
 	  ANDELO_SEED=$$seed signoff sim $(CONFIG) tbn --corner $(CORNER) > build/tbn_seed$$seed.log 2>&1 || status=1; \
 	  echo "seed $$seed: $$(grep -m1 '^tbn ' build/tbn_seed$$seed.log)"; \

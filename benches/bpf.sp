@@ -7,9 +7,6 @@ bpf: biquad corners, biased from IBIAS, driven by the input stage and loaded by 
 .include ../cells/gain_in.spice
 .include ../cells/bpf.spice
 .include ../cells/bias.spice
-.include ../cells/amp.spice
-
-.param vdd=3.0 ibias=20n dth=0.014 rsrc=20k
 
 * supplies
 VDD VDD 0 {vdd}
@@ -32,27 +29,37 @@ XBIAS IBIAS IGAIN IBPF IAMP ICMP ISRVA ISRVB VDD VSS bias
 XGAIN ELP ELN IN VREF IGAIN VDD VSS gain_in
 XBPF IN BP LP VREF IBPF VDD VSS bpf
 
-* the chain's amplifier as the load on BP, high range
-VRANGE RANGE 0 {vdd}
-VRANGEB RANGEB 0 0
-XAMP BP AOUT RANGE RANGEB VREF IAMP ISRVA ISRVB VDD VSS amp
-CAOUT AOUT 0 0.5p
+* the chain's stage A as the load on BP, high range, with servo A's node held at VREF
+* The servos run on pA and leave the whole amplifier without an operating point that Newton can
+* find, while stage A alone has one: its load refers OA to VREF.
+XAB1 IAMP IAMP VDD VDD sg13_hv_pmos w=2u l=10u
+XAB2 IAMP IAMP VDD VDD sg13_hv_pmos w=2u l=10u
+XA1 BP VREF OA IAMP VDD VSS ota_narrow
+XA2 BP VREF OA IAMP VDD VSS ota_narrow
+XA3 BP VREF OA IAMP VDD VSS ota_narrow
+XA4 BP VREF OA IAMP VDD VSS ota_narrow
+XA5 BP VREF OA IAMP VDD VSS ota_narrow
+XAL1 VREF OA OA IAMP VDD VSS ota_narrow
+XAI VREF VREF OA IAMP VDD VSS ota_narrow
+XCOA1 OA VREF cap_cmim w=70.7u l=70.7u
+XCOA2 OA VREF cap_cmim w=70.7u l=70.7u
+XCOA3 OA VREF cap_cmim w=70.7u l=70.7u
+XCOA4 OA VREF cap_cmim w=70.7u l=70.7u
 
-* the comparator's reference sink, fed as the comparator's bias diode would
+* the comparator's and the servos' reference sinks, fed as their blocks' diodes would
 XCMPD ICMP ICMP VDD VDD sg13_hv_pmos w=2u l=10u
+XSAD ISRVA ISRVA VDD VDD sg13_hv_pmos w=4u l=20u
+XSBD ISRVB ISRVB VDD VDD sg13_hv_pmos w=4u l=20u
 
 * wire loads between blocks, as in the chain
 XWG IN VSS cparasitic c=30f
 XWB BP VSS cparasitic c=30f
 
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-15
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
-* The amplifier's servos run on pA and Newton finds no operating point: it is the end of a
-* 150 ms transient from 0 V.
-optran 0 0 0 100u 150m 0
 ac dec 200 10 1k
 
 * BP against the filter's input

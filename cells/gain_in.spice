@@ -20,6 +20,12 @@ XI5 INP INN OUT IREF VDD VSS ota_narrow
 * load unit, 1/gm to VREF
 XL VREF OUT OUT IREF VDD VSS ota_narrow
 
+* band limit, 15 pF
+* The load loop crosses over at gm/C: with only the filter's gate on OUT it sits near 25 kHz, past
+* the units' mirror poles. 15 pF brings it near 1.2 kHz, and costs 0.5% of gain at 120 Hz.
+XCO1 OUT VREF cap_cmim w=70.7u l=70.7u
+XCO2 OUT VREF cap_cmim w=70.7u l=70.7u
+
 * wire loads
 XWP INP VSS cparasitic c=20f
 XWN INN VSS cparasitic c=20f

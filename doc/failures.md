@@ -54,6 +54,36 @@ signal-dependent phase distorts. The mirrors are now the same W/L at 0.5u width 
 
 ## amp and cmp
 
+### Wide unit distorting at 120 Hz with a flat DC curve
+Wide sizings that were flat within 2% in a DC sweep gave 0.4 to 0.7% HD3 at 400 mV and 120 Hz in
+the load orientation, against 0.05 to 0.2% with a quasi-static drive. The gate charge of the long
+diffuser follows the input and adds a signal-dependent current. The wide unit is now at minimum
+width with the same ratio (pair 0.35u/24.5u, diffuser 0.35u/345u): HD3 at 400 mV is 0.28% at tt,
+0.30% at ss_cold and 0.22% at ss_hot (benches/unit.sp, doc/unit.md).
+
+### Servo mirror lag raising the gain
+With servo A's mirror at 4u/20u on 20 pA, its pole sat near 120 Hz. SA's ripple then lagged and came
+back to OA in phase, 0.70% (high range) and 0.88% (low range) of OA. A 2u/5u mirror brings this to
+0.19% (benches/amp.sp, tt).
+
+### No operating point for the amplifier block
+Newton finds no operating point for the amplifier with its pA servos, and nodesets from a settled
+transient can land it in a dead state (gain 1e-4). The amp bench takes its operating point from a
+150 ms transient (`optran`), which must be set again after every `reset`. This is fragile: at some
+fixed steps the transient stops, and at ss_cold every step tried failed. The bpf bench therefore
+loads BP with stage A alone (its inputs, its load on VREF and the injection unit with SA held at
+VREF), which has an ordinary operating point.
+
+### gain_in's load loop past the mirror poles
+The stab bench at tt gave gain_in's load loop a phase margin of -13 degrees with a crossover near
+25 kHz, beyond the narrow unit's mirror poles, since only the filter's input gate loaded OUT. A 15 pF
+cap_cmim from OUT to VREF moves the crossover near 1.2 kHz.
+
+### A loop closed by the bench
+The first stab deck for gain_in had the filter unit that loads it drive current into the bench's
+10 kOhm VREF source, which closed a second loop (loop gain -1646 at DC). The load unit now drives a
+source of its own.
+
 ### Amplifier operating point fails with the servos at 10 pA
 The first amp bench (schematic, tt, earlier ota_k netlist) found no operating point: gmin stepping and
 source stepping both failed, in both ranges. The servos run on 10 pA, and the default gmin of 1 pS
@@ -79,7 +109,41 @@ node with a small overdrive. The bench ramp is now 0.1 mV/ms, which reads the tr
 The same run showed 4.6 mV of hysteresis, under the 5 mV minimum, so the hysteresis current was raised
 by half. Trip minus release is now 6.2 mV at tt, 5.9 mV at ss_cold and 6.8 mV at ff_hot.
 
+## bias
+
+### Servo currents 37% high
+The servo sinks were 27.4 pA at tt, 24.9 at ss_cold and 31.7 at ff_hot instead of 20 pA. The
+8-series PMOS string, each device in a well on its own source, divides by about 5.8 and not 8,
+because a stack whose devices have separate bodies is not one long device. The division is now an
+8-series NMOS string on the shared substrate followed by a PMOS turnaround: 20.3 pA at tt, 18.4 at
+ss_cold, 23.2 at ss_hot and 23.6 at ff_hot, each within 1.6% (3.1% at ff_hot) of its share of IBIAS
+(bias bench).
+
+### Corner parameters overridden by a deck
+A deck's own `.param vdd=3.0 ibias=20n` comes after the sign-off tool's and overrides the corner's
+values. The bias bench had it, and so had the bpf and cmp benches, so their figures away from tt
+were taken at 3.0 V and 20 nA. The lines are gone from every deck that the sign-off tool runs.
+
 ## Channel simulation
+
+### tbn slow
+Every corner of a PWL source is a breakpoint, and ngspice cuts its step after each one, so the
+4 kHz noise source took about 4.5 steps a sample. A B source on `pwl(time, ...)` has no breakpoints.
+tbn went from about 20 to 12 minutes of one core at tt.
+
+### Mismatch samples that fail
+Power-up transients of some mismatch samples stalled at 3 to 4 ms; a second power-up with another
+largest step passes in some of them, and the command benches print that they retried. VTH held on
+VDD during the power-up left DET latched high in two samples, so the power-up keeps the parked
+threshold. The confirming transient's own operating point fell back in two samples; it now starts
+from the operating point's node voltages as initial conditions without uic, since a uic start
+jumped AOUT by -422 mV. A VTH sweep from a dead state hung, so it is skipped when the chain gain
+check fails.
+
+### Start-up slower with the servos at 20 pA
+With the servo sinks at their planned 20 pA (they were 27 pA), the servo high-passes are slower
+and the first start-up bench missed 300 ms at tt, ss_cold and ss_hot in the high range (314, 373
+and 304 ms, with the first-cut amplifier).
 
 ### Transient stalls at power-up
 Every chain bench first stopped at power-up with 'timestep too small' (trouble at VREF or VB), as
@@ -89,8 +153,10 @@ the diffuser chains (series composites with inner nodes), the input pair composi
 both inputs on VREF, the bias tree's 8-series servo string and the comparator's hysteresis steering
 pair. The fixes: each diffuser is one long device, the pair composites and diffusers sit in wells on
 their own sources (A or B), as do the servo pairs, the bias string and the steering pair, and the
-chain benches add 0.2 fF from every node to ground (ngspice option cshunt) and decouple the bench's
-VREF with 1 nF. With those, tb_hi runs at tt (6 pulses, 2.7 ms latency).
+chain benches add 0.2 pF from every node to ground (ngspice option cshunt=2e-13, in farads) and
+decouple the bench's VREF with 1 nF. The first version of this note said 0.2 fF, a thousand times
+too little; a shunt that large changes the circuit, and bringing it down to a wire's 1 fF is open
+(Chain simulation, Transient stalls at the comparator's edges). With those, tb_hi runs at tt (6 pulses, 2.7 ms latency).
 
 ### Transient stalls at each DET edge
 The THD and mismatch runs, where DET switches while the amplifier swings, stopped with 'timestep
