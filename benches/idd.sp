@@ -4,18 +4,17 @@
 .include threshold.spice
 Vsig ESIG VREF 0
 
+* One power-up serves both ranges: RANGE falls at 300 ms, and the low range has as long
+* to settle from that edge as the high range has from the supply ramp.
 .control
+alter @vrange[pwl] = [ 0 0 100u 3.0 0.3 3.0 0.30001 0 ]
 save i(vdd)
-tran 100u 0.3 0 1m uic
-meas tran isupply avg i(vdd) from=0.25 to=0.30
-let hi_ua = -isupply*1e6
+tran 100u 0.6 0 1m uic
+meas tran ihigh avg i(vdd) from=0.25 to=0.30
+meas tran ilow avg i(vdd) from=0.55 to=0.60
+let hi_ua = -ihigh*1e6
+let lo_ua = -ilow*1e6
 print hi_ua
-alterparam range_level=0
-reset
-save i(vdd)
-tran 100u 0.3 0 1m uic
-meas tran isupply avg i(vdd) from=0.25 to=0.30
-let lo_ua = -isupply*1e6
 print lo_ua
 .endc
 .end
