@@ -25,7 +25,9 @@ from .spice import (GAIN_HIGH_RANGE, LINEAR, SimulationError, StateError, check_
                     setting, steady_sources)
 from .waveform import WaveformError, read_wrdata
 
-SETTLE = 0.2
+# A 200 ms power-up left AOUT 14 mV above VREF in one tt sample, on the threshold itself, and
+# the operating point from there failed; the noise bench's 400 ms leaves it within 2 mV.
+SETTLE = 0.4
 SWEEP = (0.006, 0.1e-3)
 ABOVE, BELOW = 0.05, 0.25
 STOP = 0.5
