@@ -25,8 +25,8 @@ from .spice import (GAIN_HIGH_RANGE, LINEAR, SimulationError, StateError, check_
                     setting, steady_sources)
 from .waveform import WaveformError, read_wrdata
 
-# A 200 ms power-up left AOUT 14 mV above VREF in one tt sample, on the threshold itself, and
-# the operating point from there failed; the noise bench's 400 ms leaves it within 2 mV.
+# After 200 ms of power-up AOUT is still 9 to 28 mV above VREF and the servos are moving, and
+# Newton failed from there in some samples. 400 ms, as in the noise bench, brings AOUT within about 2 mV.
 SETTLE = 0.4
 SWEEP = (0.006, 0.1e-3)
 ABOVE, BELOW = 0.05, 0.25
