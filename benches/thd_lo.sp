@@ -1,4 +1,4 @@
-* thd_lo: THD at AOUT for an 8 mV peak 120 Hz sine, low range, threshold parked 0.6 V above VREF
+* thd_lo: THD at AOUT for an 8 mV peak 120 Hz sine, low range, threshold parked 1.0 V above VREF
 .param peak=8m range_level=0
 .include thd.spice
 .end
