@@ -25,7 +25,9 @@ from .spice import (GAIN_HIGH_RANGE, LINEAR, SimulationError, StateError, check_
                     setting, steady_sources)
 from .waveform import WaveformError, read_wrdata
 
-SETTLE = 0.2
+# After 200 ms of power-up AOUT is still 9 to 28 mV above VREF and the servos are moving, and
+# Newton failed from there in some samples. 400 ms, as in the noise bench, brings AOUT within about 2 mV.
+SETTLE = 0.4
 SWEEP = (0.006, 0.1e-3)
 ABOVE, BELOW = 0.05, 0.25
 STOP = 0.5
