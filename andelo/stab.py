@@ -29,8 +29,9 @@ RANGES = {"hi": 1, "lo": 0}
 
 # The amplifier's servos run on pA, so Newton finds no operating point for it: the amplifier's
 # operating point is the end of a 150 ms transient from 0 V. That transient can stop with
-# 'timestep too small' at one fixed step and pass at another, so a few steps are tried in turn.
-OPERATING_STEPS = ["100u", "200u", "70u", "150u"]
+# 'timestep too small'; a failed attempt costs minutes of CPU, so one step is tried and the bench
+# stops at the first loop that has no operating point.
+OPERATING_STEPS = ["150u"]
 
 
 def broken(netlist, instances, pin, node):

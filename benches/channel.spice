@@ -2,5 +2,7 @@
 .include ../cells/units.spice
 .include ../cells/andelo.spice
 .include fixture.spice
-* cshunt: 0.2 fF on every node; without it the PSP transient stalls at power-up and when DET switches
-.options method=gear reltol=1e-4 cshunt=2e-13
+* cshunt is in farads: 0.2 pF on every node. With 1 fF the transient stalls at power-up, and with
+* gear integration it stalls at the comparator's edges; trapezoidal integration gets through more
+* of them. Both are open items, and the figures of the chain transients rest on this shunt.
+.options method=trap reltol=1e-4 cshunt=2e-13
