@@ -26,7 +26,7 @@ XPT2 D VTH TAIL VDD sg13_hv_pmos w=10u l=10u
 
 * load, 8 units of 5/10 a side (400 um2, 0.35 mV sigma)
 * One unit on the X side is a diode like the D side's, so X settles within about 60 mV of D
-* instead of slewing to a rail: the first stage has a gain near 8 and a time constant near 15 us.
+* instead of slewing to a rail, and the first stage has a gain near 8.
 XND1 D D VSS VSS sg13_hv_nmos w=5u l=10u
 XND2 D D VSS VSS sg13_hv_nmos w=5u l=10u
 XND3 D D VSS VSS sg13_hv_nmos w=5u l=10u
