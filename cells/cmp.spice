@@ -44,11 +44,16 @@ XNX6 X D VSS VSS sg13_hv_nmos w=5u l=10u
 XNX7 X D VSS VSS sg13_hv_nmos w=5u l=10u
 XNX8 X X VSS VSS sg13_hv_nmos w=5u l=10u
 
-* hysteresis: about 1 nA steered into the diode side while DET is high, so release sits below VTH
-* While DET is low the current is steered to VSS, so the arm switch never has a floating source.
+* positive feedback, steered by the first stage itself
+* About 1 nA is shared between D and VSS by a pair on X and D, three units against one, so most of
+* it goes to VSS while X sits above D and more of it reaches D as X falls through D. No logic level
+* is inside the loop. The loop gain stays below one, so this gives a faster trip and almost no
+* hysteresis (0.3 mV).
 XHS HYS IREF VDD VDD sg13_hv_pmos w=1u l=27u
-XHW D FIRST HYS HYS sg13_hv_pmos w=1u l=2u
-XHD VSS DET HYS HYS sg13_hv_pmos w=1u l=2u
+XHW D X HYS VDD sg13_hv_pmos w=1u l=10u
+XHD1 VSS D HYS VDD sg13_hv_pmos w=1u l=10u
+XHD2 VSS D HYS VDD sg13_hv_pmos w=1u l=10u
+XHD3 VSS D HYS VDD sg13_hv_pmos w=1u l=10u
 
 * second stage, 2.5 nA: four load units at the D side's current density against one bias unit,
 * so the stage trips at X = D and its offset is divided by the first stage's gain
