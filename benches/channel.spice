@@ -3,6 +3,6 @@
 .include ../cells/units.spice
 .include ../cells/andelo.spice
 .include fixture.spice
-* cshunt=1e-15 is 0.2 pF on every node, far more than a wire. With 1 fF the chain transients stop
+* cshunt=2e-13 is 0.2 pF on every node, far more than a wire. With 1 fF the chain transients stop
 * with 'timestep too small' at the comparator's edges.
-.options method=gear reltol=1e-4 cshunt=1e-15
+.options method=gear reltol=1e-4 cshunt=2e-13

@@ -44,16 +44,12 @@ XNX6 X D VSS VSS sg13_hv_nmos w=5u l=10u
 XNX7 X D VSS VSS sg13_hv_nmos w=5u l=10u
 XNX8 X X VSS VSS sg13_hv_nmos w=5u l=10u
 
-* positive feedback, steered by the first stage itself
-* About 1 nA is shared between D and VSS by a pair on X and D, three units against one, so most of
-* it goes to VSS while X sits above D and more of it reaches D as X falls through D. No logic level
-* is inside the loop. The loop gain stays below one, so this gives a faster trip and almost no
-* hysteresis (0.3 mV).
+* hysteresis: about 1 nA into the diode side once Y has risen past VTH, so release sits below VTH
+* The current is steered by a pair on Y and VTH instead of by the logic outputs, so the loop holds
+* no rail-to-rail gate and the current is never switched off.
 XHS HYS IREF VDD VDD sg13_hv_pmos w=1u l=27u
-XHW D X HYS VDD sg13_hv_pmos w=1u l=10u
-XHD1 VSS D HYS VDD sg13_hv_pmos w=1u l=10u
-XHD2 VSS D HYS VDD sg13_hv_pmos w=1u l=10u
-XHD3 VSS D HYS VDD sg13_hv_pmos w=1u l=10u
+XHW D VTH HYS VDD sg13_hv_pmos w=2u l=10u
+XHD VSS Y HYS VDD sg13_hv_pmos w=2u l=10u
 
 * second stage, 2.5 nA: four load units at the D side's current density against one bias unit,
 * so the stage trips at X = D and its offset is divided by the first stage's gain
