@@ -9,7 +9,7 @@ Vsig ESIG VREF 0
 .control
 alter @vrange[pwl] = [ 0 0 100u 3.0 0.3 3.0 0.30001 0 ]
 save i(vdd)
-tran 100u 0.6 0 1m uic
+tran 50u 0.6 0 0.5m uic
 meas tran ihigh avg i(vdd) from=0.25 to=0.30
 meas tran ilow avg i(vdd) from=0.55 to=0.60
 let hi_ua = -ihigh*1e6

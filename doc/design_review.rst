@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before and while the first transistors were drawn: once by three
 reviews hunting one kind of fault each (ordinary operation, limits and mode changes, budgets),
 and once more by reading the plan against the specification. Both rounds worked cases by hand;
-neither simulated anything. The table keeps each failing case, its severity, the fix, and the
+neither simulated anything. The first cut was then reviewed on its netlists, benches and logs
+(F1 to F10), and the revised plan once more by hand (G1 to G3). The table keeps each failing case, its severity, the fix, and the
 bench, row or test that covers it today. "Open" means the cover does not exist yet or the case
 still fails; each open case is also on the pending list (signoff/pending).
 
@@ -84,3 +85,97 @@ still fails; each open case is also on the pending list (signoff/pending).
        density (front end and amplifier) at the comparator.
      - Project row aout_noise (bench noise): 3.1 mVrms at tt, still over the 2.3 mVrms budget,
        so open; rows det_noisy_pulses and det_noisy_latency (bench tbn) inject that noise.
+   * - F1
+     - Servo nodes loaded by load units whose channel follows the output: a 120 Hz output moved SB
+       by 3.3% (hi) and 10.7% (lo), and gain_lo came out at 58.9 to 60.9 V/V.
+     - High
+     - Each stage's load refers to VREF, and an injection unit from S feeds the output; servo A's
+       mirror shrunk so that its pole sits far above 120 Hz.
+     - benches/amp.sp prints the coupling: 0.19% (SA) and 0.36% (SB) high range, 0.19% and 0.43%
+       low range, at tt. Rows gain_hi and gain_lo at every corner (README).
+   * - F2
+     - Stage A of wide units at four times their characterised current distorted the positive
+       half: thd_lo 8.95% at tt.
+     - High
+     - Range switch in stage A, stage A of narrow units on the 1x line, stage B fixed 8:1 of wide
+       units; the wide unit re-sized for wells on the sources.
+     - benches/unit.sp in the load orientation (doc/unit.md); rows thd_hi and thd_lo at every
+       corner (README).
+   * - F3
+     - AOUT noise bought with stage A's current: 2.9 to 3.3 mVrms against 2.3, and 1.43 uA.
+     - High
+     - Narrow units in stage A, cap_cmim band limits on OA (30 pF) and AOUT (7 pF).
+     - Rows aout_noise, noise and idd_hi (README).
+   * - F4
+     - Chain transients stall at the comparator's edges with a wire-sized shunt; the chain decks
+       carried 0.2 pF on every node.
+     - High
+     - Not found. Bisection ruled out the second stage's load, fast edges as such and the node
+       that ngspice names; the hysteresis loop is the strongest trigger, and every node leaving a
+       rail stalls at 1 fF. Two other hysteresis circuits were tried and dropped. Trapezoidal
+       integration gets the chain through the edges with the 0.2 pF shunt.
+     - Open, on the pending list (convergence): the chain decks keep 0.2 pF (doc/failures.md).
+   * - F5
+     - The plain-pair servos slew on large signals and at power-up: AOUT's mean at -48 mV in
+       thd_hi at ff_hot, +41 mV overshoot at 170 ms in start-up at ss_cold.
+     - Medium
+     - Less charge on S at power-up (one injection unit a servo), stage A's distortion removed.
+     - Row startup (bench startup, both ranges). Open: benches/amp.sp still shows AOUT's mean
+       moving -27 mV (hi) and -31 mV (lo) during its 400 mV THD run at tt, against 5 mV.
+   * - F6
+     - The noisy detection row met on one seed at about 2.3 sigma.
+     - Medium
+     - tbn prints the false crossings that Rice's formula expects from the AOUT spectrum; eight
+       seeds are a make target outside CI (`make tbn-seeds`).
+     - tbn's expected_false figure, tested on spectra with known answers. Open: the eight-seed
+       run has not been made on the revised amplifier.
+   * - F7
+     - Benches that disagreed with the chain: the filter biased by ideal sinks, servo tails of 25
+       to 32 pA instead of 20 pA.
+     - Medium
+     - bpf bench biased by the bias tree from IBIAS and loaded by stage A; the servo division
+       rebuilt with an NMOS string on the shared substrate.
+     - Bias bench at every corner (rows bias_ratio and bias_current): servos 18.4 to 23.6 pA, each
+       output within 3.1% of its share of IBIAS. Rows f_lo and f_hi.
+   * - F8
+     - A failed operating point became a dead transient state whose figures were printed (noise at
+       ff_hot: 8e5 uVrms).
+     - Medium
+     - noise, tbn and mc refuse a state whose 120 Hz gain in the high range is outside 100 to 400
+       V/V; the operating point keeps 10 fS a node so that gmin stepping finishes at ff_hot.
+     - Tests of the check on a recorded dead state (tests/cases); row noise at ff_hot.
+   * - F9
+     - units.spice defined several times, the unit bench never in the load orientation, CI near
+       200 minutes on 2 cores.
+     - Low
+     - The unit sizings are leaf cells listed once; the unit bench drives INN = OUT; .ci/run prints
+       wall time and the CPU of its simulations.
+     - .ci/run's last lines (README). The sign-off tool still joins each cell with its children,
+       so ota_k is defined more than once in its decks.
+   * - F10
+     - The comparator too slow for a 200 uV beat: its trip for a 1 ms excursion lies 5.9 mV above
+       its slow-ramp trip.
+     - High
+     - A partial diode load and no cap on X gave 0.9 to 1.0 mV at every corner at block level,
+       but that comparator stalled the chain transients (F4) and was set aside.
+     - Rows cmp_dynamic_trip (bench cmp), det_hi_smallest_pulses and det_hi_smallest_latency
+       (bench tb200_hi). Open.
+   * - G1
+     - A linear servo B refers its mirror mismatch through I/gm: about 42 uV input-referred sigma.
+     - High
+     - Servo B stays a plain weak-inversion pair (400 um2 pair, 1000 um2 mirror).
+     - mc prints each sample's servo B offset; row thr_spread.
+   * - G2
+     - Several gates on SA pull it at power-up in the low range, and unequal high-passes lengthen
+       the start-up to about 320 ms at the slow corners.
+     - Medium
+     - One injection unit a servo in both ranges, servo A's tail four times larger in the low
+       range, so both corners sit near 5 Hz.
+     - benches/amp.sp at tt: servo corners 5.21 and 4.69 Hz (hi), 5.24 and 4.73 Hz (lo), kick at
+       1 ms 15 mV on SA and 32 mV on SB. Row startup.
+   * - G3
+     - mc by two transients a sample made CI's time impossible.
+     - Medium
+     - mc from each sample's settled state: .op, .ac, a DC sweep of VTH, one 0.5 s confirming
+       transient.
+     - Rows thr_spread and mc_confirm; .ci/run prints the CPU.

@@ -3,108 +3,127 @@
 Andelo is the sense channel of an implantable rhythm-management chip on IHP SG13G2 (sg13_hv MOS,
 cap_cmim, rhigh). It takes the electrode signal between ELECP and ELECN and puts out one logic
 pulse on DET per heartbeat, with a gain of 200 V/V (RANGE high, events from 200 uV) or 50 V/V
-(RANGE low, events up to 8 mV), from 2.7 to 3.3 V and 0 to 70 C, on about 1.4 uA.
+(RANGE low, events up to 8 mV), from 2.7 to 3.3 V and 0 to 70 C, on 0.86 uA (high range) or 0.99 uA (low range) at tt.
 
 ```
-          rhigh       gain_in            bpf (Gm-C biquad)            amp                       cmp
-ELECP --[100k]--+-> 5 narrow units -> gm1 -> C1 (BP) -> gm4 -> C2   A: 5:1 + servo A        2-stage, trip
-ELECN --[100k]--+   1 load unit       gm3 damps, gm2 feeds back      B: 8:1 hi / 8:4 lo       at VTH, release
-                    (x5)              120 Hz, Q 0.91                 + servo B  --> AOUT -->  below it --> DET
-IBIAS (20 nA PTAT) --> bias tree --> one reference per block; servo currents of 20 pA
-RANGE --> inverter (in cmp) --> switches three of stage B's load units
+          rhigh       gain_in            bpf (Gm-C biquad)           amp                          cmp
+ELECP --[100k]--+-> 5 narrow units -> gm1 -> C1 (BP) -> gm4 -> C2  A: 5 narrow in : 1 load (hi)   2-stage, trip
+ELECN --[100k]--+   1 load, 15 pF     gm3 damps, gm2 feeds back     or 4 loads (lo), 30 pF      at VTH, release
+                    (x5)              120 Hz, Q 0.91, drawn core    B: 8 wide in : 1 load, 7 pF  below it --> DET
+                                                                    each with a 5 Hz servo  --> AOUT -->
+IBIAS (20 nA PTAT) --> bias tree --> one reference per block; 20 pA for the servos
+RANGE --> inverter (in cmp) --> switches three of stage A's load slices
 ```
 
 Every transconductor is one unit, `ota_k`, a Krummenacher OTA with a symmetric diffuser (two long
 devices from source to source, gated by the two inputs). It comes in two sizings: narrow (weak
-inversion, for gain_in and the filter) and wide (moderate inversion, for the amplifier, whose
-nodes swing up to 400 mV). Gains are ratios of unit counts. The unit and its figures are described
-in [doc/unit.md](doc/unit.md).
+inversion, for gain_in, the filter and stage A) and wide (moderate inversion, for stage B, whose
+output swings 400 mV). Gains are ratios of unit counts. The unit and its figures are described in
+[doc/unit.md](doc/unit.md). The filter core (the biquad's four units and their tail diode) is drawn,
+and every chain bench simulates its extracted netlist.
 
 ## Results
 
-The table holds every row of the specification and the project's own rows, from the schematic
-(no block is drawn yet), each at every locked corner that its row names. The figures come from
-one run of `signoff run signoff/andelo.toml` on 2026-12-22, on schematic netlists, except where
-the text says otherwise; the two noisy detection rows come from `signoff sim signoff/andelo.toml
-tbn` at tt on the same commit (2.85 mVrms injected at the threshold). "pending" means the row is on the list of open items, signoff/pending, with its
-reason. The first-cut channel detects at tt, ss_cold and ss_hot in both ranges; the gain, THD,
-mismatch and AOUT noise rows and the fast corner are open.
+The figures come from one run of `.ci/run` on a clean clone (`signoff run signoff/andelo.toml`,
+2026-12-23). In every bench the filter core is its extracted layout and the other blocks are
+schematic netlists. "stops" means that ngspice stopped that run
+with 'timestep too small'; "refused" means that the operating point fell back to a dead transient
+state and the bench gave no figure (How the benches work). "pending" means the row is on
+signoff/pending with its reason; a stretch row gates nothing.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| gain_hi, midband gain at 120 Hz, high range (V/V) | 170 to 230 | stops | stops | 217.6 | stops | pending |
-| gain_lo, midband gain at 120 Hz, low range (V/V) | 42.5 to 57.5 | stops | 59.4 | 58.9 | 60.9 | pending |
-| f_lo, filter lower corner (Hz), schematic | 55 to 85 | 74.6 | 67.4 | 66.9 | 83.0 | met on the schematic; layout pending |
-| f_hi, filter upper corner (Hz), schematic | 165 to 245 | 212.4 | 192.8 | 191.5 | 235.2 | met on the schematic; layout pending |
-| thd_hi, 2 mV peak, high range (%) | at most 1 | stops | stops | 1.50 | 1.08 | pending |
-| thd_lo, 8 mV peak, low range (%) | at most 1 | 8.95 | stops | 4.21 | stops | pending |
-| noise, input-referred 70 to 200 Hz (uVrms) | at most 20 | 8.1 | 7.7 | 8.8 | wrong op | pending |
-| det_hi_pulses, six 300 uV beats | 6 | 6 | 6 | 6 | 4 | pending |
-| det_hi_latency (ms) | at most 8 | 3.20 | 3.15 | 3.29 | 250 | pending |
+| gain_hi, midband gain at 120 Hz, high range (V/V) | 170 to 230 | 203.5 | 196.4 | 194.4 | 203.3 | met |
+| gain_lo, midband gain at 120 Hz, low range (V/V) | 42.5 to 57.5 | 50.83 | 49.35 | 48.95 | 50.44 | met |
+| f_lo, filter lower corner (Hz), extracted core | 55 to 85 | 72.5 | 65.3 | 64.8 | 81.2 | met |
+| f_hi, filter upper corner (Hz), extracted core | 165 to 245 | 205.7 | 186.1 | 184.8 | 229.2 | met |
+| thd_hi, 2 mV peak, high range (%) | at most 1 | 0.51 | 0.84 | 0.28 | 0.50 | met |
+| thd_lo, 8 mV peak, low range (%) | at most 1 | 0.43 | 0.79 | 0.31 | 0.60 | met |
+| thd stretch, both ranges (%) | at most 0.3 | 0.51, 0.43 | 0.84, 0.79 | 0.28, 0.31 | 0.50, 0.60 | missed (stretch) |
+| noise, input-referred 70 to 200 Hz (uVrms) | at most 20 | 7.37 | refused | 7.94 | 7.99 | pending |
+| aout_noise, AOUT 0.1 Hz to 10 kHz (mVrms, project) | at most 2.3 | 1.73 | refused | 1.79 | 1.93 | pending |
+| det_hi_pulses, six 300 uV beats | 6 | 6 | stops | 6 | 0 | pending |
+| det_hi_latency (ms) | at most 8 | 3.98 | stops | 4.36 | 250 | pending |
 | det_hi_quarter, six 75 uV beats | 0 | 0 | 0 | 0 | 0 | met |
-| det_lo_pulses, six 1.2 mV beats | 6 | 6 | 6 | 6 | 6 | met |
-| det_lo_latency (ms) | at most 8 | 2.95 | 2.94 | 3.09 | 3.56 | met |
+| det_lo_pulses, six 1.2 mV beats | 6 | stops | stops | 6 | 0 | pending |
+| det_lo_latency (ms) | at most 8 | stops | stops | 4.08 | 250 | pending |
 | det_lo_quarter, six 300 uV beats | 0 | 0 | 0 | 0 | 0 | met |
+| det_lo_largest, six 8 mV beats (project) | 6 | 6 | stops | stops | stops | pending |
+| det_hi_smallest_pulses, six 200 uV beats (project) | 6 | 0 | 1 | 0 | 0 | pending |
+| det_hi_smallest_latency (ms, project) | at most 8 | 250 | 250 | 250 | 250 | pending |
 | det_noisy_pulses, with noise, tt | 6 | 6 | | | | met |
-| det_noisy_latency, with noise, tt (ms) | at most 8 | 3.10 | | | | met |
-| thr_spread, threshold sigma, 30 samples (uV) | at most 20 | not measured | | | | pending |
-| idd_hi, quiet supply current, tt (uA) | at most 2 | 1.43 | | | | met |
-| idd_lo, quiet supply current, tt (uA) | at most 2 | 1.52 | | | | met |
-| stability (deg) | at least 60 | no bench | | | | pending |
-| startup (ms) | at most 300 | no bench | | | | pending |
+| det_noisy_latency, with noise, tt (ms) | at most 8 | 4.17 | | | | met |
+| thr_spread, threshold sigma, 30 samples (uV) | at most 20 | 7 samples stop | | | | pending |
+| mc_confirm, 1.1 and 0.9 times the threshold (project) | 1 | 7 samples stop | | | | pending |
+| idd_hi, quiet supply current, tt (uA) | at most 2 (stretch 1) | 0.862 | | | | met, stretch met |
+| idd_lo, quiet supply current, tt (uA) | at most 2 (stretch 1) | 0.987 | | | | met, stretch met |
+| stability, smallest phase margin (deg) | at least 60 | stops after 76.3 | stops | 77.7 | 75.0 | pending |
+| startup, AOUT within 2 mV of rest (ms) | at most 300 | 298 | 345 | 291 | 246 | pending |
 | model_gain (dB) | at most 0.5 | no bench | | | | pending |
-| det_lo_largest, six 8 mV beats, low range (project) | 6 | 6 | 6 | 6 | 6 | met |
-| aout_noise, AOUT 0.1 Hz to 10 kHz (mVrms, project) | at most 2.3 | 3.10 | 2.90 | 3.27 | not measured | pending |
-| mc_confirm, beats at 1.1 and 0.9 times the threshold (project) | 1 | not measured | | | | pending |
+| cmp_dynamic_trip, 1 ms excursion against slow trip (mV, project) | at most 1.5 | 5.87 | 5.58 | 5.53 | 6.13 | pending |
+| cmp_hysteresis, trip minus release (mV, project) | 5 to 9 | 6.47 | 6.12 | 7.40 | 7.06 | met |
+| bias_ratio, worst output against its share of IBIAS (%, project) | at most 5 | 1.61 | 1.09 | 1.49 | 3.14 | met |
+| bias_current, bias tree with IBIAS (nA, project) | at most 60 | 31.3 | 28.5 | 35.8 | 35.8 | met |
 
-"stops" means that ngspice stopped that run with 'timestep too small' (see doc/failures.md and
-the pending list); "wrong op" means that the operating point at ff_hot landed in a dead state.
-The channel's small-signal gain from the .ac in the noise bench is 223.0 V/V at tt, 218.9 at
-ss_cold and 217.8 at ss_hot. The stretch rows are missed: idd 1.43 and 1.52 uA against 1 uA,
-and THD as above against 0.3%.
-
-Stretch rows (supply current at most 1 uA, THD at most 0.3%) gate nothing; they are printed by the
-same run.
+The idd figures come from `signoff sim signoff/andelo.toml idd --corner tt` on the final commit: in
+that run the bench had stopped in its power-up with a largest step of 1 ms, and now takes 0.5 ms,
+as the detection benches do (tb_hi prints 0.863 uA at tt over the same window). tbn at tt injects 1.70 mVrms at the threshold, and Rice's formula
+expects 0.0003 false crossings in its run. The stab bench's loops that ran have 75 to 91 degrees,
+the smallest being stage A's load loop in the low range.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (IHP SG13G2 under $PDK_ROOT,
-ngspice, xschem and signoff on the PATH). The first runs the main function, the second passes the
-tests:
+ngspice, xschem, Magic and signoff on the PATH). The first runs the main function, the second
+passes the tests:
 
     make tb            # the channel at transistor level, high range, typical corner
     make check         # build, unit tests, then signoff run on each configuration in signoff/
 
-`make tb` prints the DET pulses counted from 300 ms, the worst latency from beat onset and the
-supply current. Other targets: `make tb RANGE=lo CORNER=ss_hot`, `make ac RANGE=lo`, `make noise`,
-`make thd AMP=8m RANGE=lo`, `make mc`. `make layout`, `make pex` and `make model` are not built
-yet and say so. The Python package needs numpy, scipy, control, matplotlib and pytest
-(requirements.txt); `make` installs them with pip on first use.
+| command | what it prints |
+|---|---|
+| `make tb RANGE=hi CORNER=ss_hot` | DET pulses counted from 300 ms, the worst latency from beat onset, the supply current |
+| `make ac RANGE=lo` | the chain's gain at 120 Hz, from a 120 Hz transient |
+| `make noise` | input-referred noise over 70 to 200 Hz, AOUT noise over 0.1 Hz to 10 kHz, the chain's .ac gain |
+| `make thd AMP=8m RANGE=lo` | THD at AOUT of a 120 Hz sine, by FFT over six whole periods |
+| `make mc` | the input-referred threshold of 30 fixed-seed mismatch samples and their confirming beats |
+| `make layout pex` | the drawn filter core, then DRC, LVS, extraction and the filter corners on it at every corner |
+| `make startup`, `make tbn-seeds` | the start-up time; the noisy detection run with eight seeds (outside CI) |
+
+`python -m andelo.model` (`make model`) is not built yet and says so. Every target installs the
+Python packages of requirements.txt with pip on first use.
 
 The project needs `signoff`, the sign-off tool of this workplace (`signoff help`). Only its last
 line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list. CI (`.ci/run`) installs what it uses, runs `make check` and prints its own wall time;
-no run of it on a clean clone had finished when this README was written; the spec check of
-one whole `signoff run signoff/andelo.toml` took 51 minutes on 8 cores, over the 30-minute aim.
+pending list, signoff/pending, which `make check` prints at its end. CI (`.ci/run`) installs what it
+uses, runs `make check`, and prints its wall time and the CPU of its simulations.
 
-The block benches (benches/unit.sp, bias.sp, gain_in.sp, amp.sp, cmp.sp) hold their own typical
-models and run by hand from benches/:
+The run that gave the table above took 2705 s on 8 cores, with 296.7 core-minutes of simulation.
+That is over the 200 core-minute limit that lets a 2-core machine finish within 100 minutes, and it
+is on the pending list.
+
+The block benches benches/unit.sp, gain_in.sp and amp.sp hold their own typical models and run by
+hand from benches/:
 `PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice ngspice -b unit.sp`.
-The figures that doc/unit.md and doc/failures.md quote from them name the sizing they were run on.
+The bias, cmp and bpf benches run through signoff at every corner.
 
-## Files
+## The drawn filter core
 
-| path | what |
-|---|---|
-| cells/ota_k/ | the unit, an xschem leaf; `make netlist` writes build/cells/ota_k.spice |
-| cells/units.spice | the narrow and wide sizings of the unit |
-| cells/*.spice | bias, gain_in, bpf_core, bpf, amp, cmp and the top cell andelo, hand-written SPICE |
-| benches/ | ngspice decks: the unit and block benches, and the chain benches of the rows |
-| andelo/ | Python: measurements (THD, gain, pulses and latency, noise) and the command benches noise, tbn and mc |
-| signoff/ | the sign-off configurations, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code, their inputs (tests/cases) and the planted fault (tests/faults) |
-| doc/failures.md | each design failure met while building, with its cause and fix |
-| doc/design_review.rst | the design review of the plan, with the cover of each case |
+layout/bpf_core.tcl draws bpf_core with the kit's hv device generators in Magic: each unit in four
+rows (tails and output mirror, the pair and diffusers, then the two NMOS mirror pairs), with the
+tail diode row last. The pair is placed ABBA between the diffusers with a dummy at each end, each
+mirror pair is interdigitated along its series string, and every device sits in its own guard ring.
+Each row has a channel above it with one metal4 track a net, reached by metal3 drops; nets that
+leave a row run in metal3 columns at the left edge, where the ports are labelled.
+
+![bpf_core](doc/layout.png)
+
+`signoff run signoff/bpf_core.toml` (2026-12-23) ends SIGNOFF PASS: DRC clean in the kit's deck,
+LVS matching the schematic, the filter corners met on the extracted core at every corner (64.8 to
+81.2 Hz and 184.8 to 229.2 Hz), and both planted faults caught (a pair device gated by the wrong
+input in the script, caught by LVS; the damping unit placed twice in the schematic, which the
+drawn core then no longer matches). The core is 93,078 um2 (438 by 212 um) with 4.70 pF of
+extracted wiring capacitance.
 
 ## Pins
 
@@ -122,12 +141,32 @@ The figures that doc/unit.md and doc/failures.md quote from them name the sizing
 ## How the benches work
 
 The chain benches feed the electrode through the locked source resistance and start every
-transient from a 100 us supply ramp. ngspice finds no DC operating point for the whole channel from
-scratch (doc/failures.md), so the small-signal figures (noise, and the chain's .ac gain at 120 Hz
-printed beside it) use an operating point started from the state at the end of a settled power-up
-transient. The gain rows (ac_hi, ac_lo) are taken from a 120 Hz transient. tbn takes the noise
-density at AOUT from a .noise run at the corner (every device of the channel, front end and
-amplifier) and adds a seeded Gaussian noise of that density, sampled at 4 kHz, in series with
-VTH, which is the same as noise on AOUT for the comparator. mc measures each mismatch sample by one transient (AOUT's
-rest, the peak of a known beat, the trip point under a slow VTH sweep) and confirms the threshold
-with beats of 1.1 and 0.9 times it.
+transient from a 100 us supply ramp. They run with 0.2 pF from every node to ground and trapezoidal
+integration, since with a wire's 1 fF the transients stall at power-up and at the comparator's
+edges (doc/failures.md); this is on the pending list. The gain and THD decks park the threshold
+1.0 V above VREF so that the comparator loads AOUT without toggling.
+
+ngspice finds no DC operating point for the whole channel from scratch, so the small-signal benches
+(noise, and the .ac gain that noise, tbn and mc check before they print) start from nodesets written
+at the end of a settled power-up transient, and refuse a state whose 120 Hz gain in the high range
+is outside 100 to 400 V/V. tbn takes the AOUT noise density from a .noise run at the corner and
+adds a seeded Gaussian noise of that density in series with VTH, and prints beside its pulse count
+the false crossings that Rice's formula expects from that spectrum. mc takes each sample from its
+own settled state: the .ac gain and the beat's peak factor give the beat gain, a DC sweep of VTH
+gives the comparator's trip, and one 0.5 s transient confirms detection at 1.1 times the threshold
+and none at 0.9 times. The stab bench breaks each load and servo loop at a gate and injects a
+voltage (Middlebrook); the amplifier's operating point for it is the end of a 150 ms transient.
+
+## Files
+
+| path | what |
+|---|---|
+| cells/ota_k/ | the unit, an xschem leaf; `make netlist` writes build/cells/ota_k.spice |
+| cells/units.spice | the narrow and wide sizings of the unit |
+| cells/*.spice | bias, gain_in, bpf_core, bpf, amp, cmp and the top cell andelo, hand-written SPICE |
+| layout/ | the Magic script of the filter core, and the script of its picture |
+| benches/ | ngspice decks: the block benches and the chain benches of the rows |
+| andelo/ | Python: measurements and the command benches noise, tbn, mc and stab |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | unit tests of the measurement code, their inputs (tests/cases) and the planted faults (tests/faults) |
+| doc/ | the unit, the design failures, the design review and the layout picture |

@@ -143,7 +143,15 @@ check fails.
 ### Start-up slower with the servos at 20 pA
 With the servo sinks at their planned 20 pA (they were 27 pA), the servo high-passes are slower
 and the first start-up bench missed 300 ms at tt, ss_cold and ss_hot in the high range (314, 373
-and 304 ms, with the first-cut amplifier).
+and 304 ms, with the first-cut amplifier). With the revised amplifier the sign-off run gives 298 ms
+at tt, 345 at ss_cold, 291 at ss_hot and 246 at ff_hot; ss_cold is still over. Not fixed.
+
+### No detection at ff_hot (open)
+In the sign-off run with the revised amplifier and the first-cut comparator, tb_hi and tb_lo give
+no pulse at ff_hot: DET never rises after the power-up, although the chain's gain there is 203 V/V
+(hi) and 50.4 V/V (lo). The first cut missed two of six high-range beats at the same corner. AOUT's
+rest and the comparator's trip were not saved in that run; the next step is to read both from 300
+to 350 ms, where servo B's pA currents meet the hv junction leakage at 70 C. Not fixed.
 
 ### Transient stalls at power-up
 Every chain bench first stopped at power-up with 'timestep too small' (trouble at VREF or VB), as
@@ -171,6 +179,44 @@ and the switched-off load units have inner nodes with no DC path. The small-sign
 and the .ac figures in it) take their operating point from nodesets written at the end of a
 settled power-up transient, with 10 fS from every node to ground (option rshunt); this converges in
 seconds. The gain rows are taken from a 120 Hz transient, and mc measures each sample by transient.
+
+### Transient stalls at the comparator's edges (open)
+With a 1 fF shunt, chain transients stop with 'timestep too small' just as a high-impedance
+comparator node leaves a supply rail: Y leaving VSS at the trip, or X leaving VSS at the release.
+The device that held the node then sits near zero drain-source voltage, and the step collapses to
+6e-16 s. Replacing the second stage's load by a resistor, a 1 nA sink on Y, caps of up to 200 fF on
+the comparator's nodes, itl4 = 100, other tolerances and a PMOS clamp on Y did not move the stop.
+The hysteresis loop makes it much more likely: without the hysteresis branch the ac case runs to its
+end at tt. Two other hysteresis circuits were tried, the current steered by a pair on Y and VTH
+(which meets the comparator's speed rows at tt at block level) and by a pair on X and D. At 1 fF
+the second gets furthest (tb_hi to 1.60 s at tt and 0.85 s at ss_cold), and neither runs the
+chain. Not fixed: the chain keeps the first-cut comparator and 0.2 pF on every node. With that
+shunt, gear integration stopped tb_hi at tt at 0.857 s once the revised amplifier was in, and
+trapezoidal integration ran it to its end (6 pulses, 3.98 ms), so the chain decks use it. Keeping X
+and Y off the rails with clamps that cost no idle current is the next thing to try.
+
+### Chain at 1 fF stalls at power-up
+With trapezoidal integration and a 1 fF shunt, tb_hi stops at 0.22 ms (tt) and 0.25 ms (ss_cold)
+and tb_lo at 1.4 ms (ff_hot), in the power-up, while AOUT swings rail to rail and DET switches.
+Most of the CPU of every chain transient is spent there too: in a 20 ms power-up at tt, 919 of 948
+time points fall in the first 6 ms.
+
+### Dead operating point at ff_hot
+Newton did not converge from the settled nodesets at ff_hot. Gmin stepping reached the default gmin
+and then failed on its last step, which takes the diagonal conductance from 1 pS to none, and ngspice
+fell back to a transient operating point from the fixture's sources at t = 0, that is, an unpowered
+chain (gain 8e-6). The operating-point options now add 10 fS from every node to ground (gshunt); 1 pS
+would saturate servo B, whose nodes run on about 20 pA. This is a workaround, and the cause is not
+known.
+
+### Mismatch samples without an operating point
+After a 200 ms power-up, AOUT was still 9 to 28 mV off VREF and the servos were moving, and Newton
+failed in some samples. The power-up before each operating point is now 400 ms, as in the noise
+bench.
+
+### thd_lo crossing the parked threshold
+AOUT swung to +0.82 V in thd_lo, past the threshold parked 0.6 V above VREF, so DET switched twice a
+period and the step collapsed. The sine benches now park the threshold 1.0 V above VREF.
 
 ### A deck parameter named like a subcircuit
 The detection decks first named the beat's peak `amp`; ngspice then reported the parameter as
