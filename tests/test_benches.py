@@ -42,7 +42,7 @@ class TestDeadStateFailsTheBench:
         monkeypatch.setenv("SIGNOFF_DTH", "0.014")
         monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
         monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-        log = (CASES / "dead_state.log").read_text()
+        log = (CASES / "dead_state_ngspice.txt").read_text()
         spectrum = (CASES / "dead_state_noise.txt").read_text()
         files = {"noise.txt": spectrum, "aout_noise.txt": spectrum}
         for module in (noise, tbn, mc):
