@@ -201,6 +201,25 @@ and tb_lo at 1.4 ms (ff_hot), in the power-up, while AOUT swings rail to rail an
 Most of the CPU of every chain transient is spent there too: in a 20 ms power-up at tt, 919 of 948
 time points fall in the first 6 ms.
 
+Hand runs of tb_hi at tt (schematic, 1 fF, the deck signoff wrote, with `set ngdebug`) show what
+happens at the stop. Every retry of the failed step ends with 'non-convergence, node vref is nan':
+the solution is NaN, and VREF is named only because it is the first node ngspice checks. The last
+accepted points show the internal nodes of the PSP devices (source, drain and bulk resistance nodes)
+and of each cap_cmim (its 55 mOhm plate resistor) flipping sign from step to step, the undamped
+ringing that trapezoidal integration leaves on modes much faster than the step. The stop moved by
+a few microseconds, never away, with ideal capacitors in place of the cap_cmim arrays, with the
+floating servo A slices removed, with the sparse solver in place of KLU, with pivtol 1e-21 or
+pivrel 1e-6, and with itl4 of 3 or 5. Backward Euler (`method=gear maxord=1`) or trapezoidal
+integration with trtol = 1 runs the power-up to its end at 1 fF, and tb_hi then runs to 0.0996 s,
+where it stops at the first release of the settling (AOUT falls under the threshold, X rises through
+0.3 V and Y leaves VDD within one 0.5 ms step); backward Euler with trtol = 1 stops there too
+(0.09999 s, 408 s of CPU), and trtol = 0.2 had reached only 0.4 ms after 7 minutes. ngspice's OSDI
+load evaluates the models at the previous Newton iterate, so once one iterate is NaN every smaller
+retry starts from it; this reading of the simulator's source was not checked by a build. The power-up
+stall is therefore a matter of integration, and the edge stall is the regenerative step of the
+comparator taken within one largest step. The chain decks keep 0.2 pF and trapezoidal integration
+until the comparator's edge is mended.
+
 ### Dead operating point at ff_hot
 Newton did not converge from the settled nodesets at ff_hot. Gmin stepping reached the default gmin
 and then failed on its last step, which takes the diagonal conductance from 1 pS to none, and ngspice
