@@ -105,6 +105,13 @@ XSBN2B SBN3 SBD VSS VSS sg13_hv_nmos w=10u l=25u
 XSBN2C SB SBD SBN4 VSS sg13_hv_nmos w=10u l=25u
 XSBN2D SBN4 SBD VSS VSS sg13_hv_nmos w=10u l=25u
 
+* servo B leakage balance
+* At 70 C the pair's VREF-side drains sit at the mirror diode's 0.1 to 0.3 V, so their drain
+* edges leak about 1.6 pA from the tail's well into SBD (ff_hot), which the mirror copies out of
+* SB: AOUT then rests 8.7 mV low. This off PMOS leaks the same edge current into SB at about the
+* same reverse bias. Its width, 0.64 of the two drains' 20 um, was fitted over the corners.
+XSBX SB VDD VDD VDD sg13_hv_pmos w=12.8u l=10u
+
 * servo B capacitor, 7.5 pF with its lower plate on VREF
 XCSB1 SB VREF cap_cmim w=50u l=50u
 XCSB2 SB VREF cap_cmim w=50u l=50u
