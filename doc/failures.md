@@ -217,8 +217,10 @@ where it stops at the first release of the settling (AOUT falls under the thresh
 load evaluates the models at the previous Newton iterate, so once one iterate is NaN every smaller
 retry starts from it; this reading of the simulator's source was not checked by a build. The power-up
 stall is therefore a matter of integration, and the edge stall is the regenerative step of the
-comparator taken within one largest step. The chain decks keep 0.2 pF and trapezoidal integration
-until the comparator's edge is mended.
+comparator taken within one largest step. Backward Euler with the 0.2 pF shunt is no
+better: tb_hi at ss_cold stopped at 0.147 s (1.353 s with trapezoidal integration) and tb_lo at tt
+had reached less than 0.5 s after 11 minutes of CPU. The chain decks keep 0.2 pF and trapezoidal
+integration until the comparator's edge is mended.
 
 ### Dead operating point at ff_hot
 Newton did not converge from the settled nodesets at ff_hot. Gmin stepping reached the default gmin
