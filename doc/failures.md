@@ -146,12 +146,41 @@ and the first start-up bench missed 300 ms at tt, ss_cold and ss_hot in the high
 and 304 ms, with the first-cut amplifier). With the revised amplifier the sign-off run gives 298 ms
 at tt, 345 at ss_cold, 291 at ss_hot and 246 at ff_hot; ss_cold is still over. Not fixed.
 
-### No detection at ff_hot (open)
-In the sign-off run with the revised amplifier and the first-cut comparator, tb_hi and tb_lo give
-no pulse at ff_hot: DET never rises after the power-up, although the chain's gain there is 203 V/V
-(hi) and 50.4 V/V (lo). The first cut missed two of six high-range beats at the same corner. AOUT's
-rest and the comparator's trip were not saved in that run; the next step is to read both from 300
-to 350 ms, where servo B's pA currents meet the hv junction leakage at 70 C. Not fixed.
+### No detection at ff_hot
+In the sign-off run with the revised amplifier and the first-cut comparator, tb_hi and tb_lo gave
+no pulse at ff_hot: DET never rose after the power-up, although the chain's gain there is 203 V/V
+(hi) and 50.4 V/V (lo). A copy of the tb_hi deck with more nodes saved showed AOUT resting 8.3 to
+8.4 mV below VREF from 300 ms on, so a 300 uV beat peaked 19.9 mV above VREF, within the
+comparator's dynamic overdrive above the 14 mV threshold. No stage clipped. Servo B alone, swept at
+DC, gave an offset of -8.7 mV at ff_hot, -3.3 mV at tt and 70 C and -0.2 mV at tt, scaling with the
+inverse of its tail current, so the cause is a leakage current. The drain edges of the pair's
+VREF-side devices, at the mirror diode's 0.1 to 0.3 V with their well on the tail, leak about
+0.8 pA each into the diode at ff_hot, and the mirror copies that out of SB. An off PMOS on SB
+(12.8 um by 10 um, gate, source and well on VDD) now leaks the same edge current in at about the
+same reverse bias. Its width was fitted over the corners. Servo B's offset is within 0.6 mV at
+every corner and crossing tried, and tb_hi at ff_hot gives 6 pulses with 3.97 ms latency
+(`signoff sim`, schematic with the extracted core).
+
+### Start-up boost that stalled the chain
+Each injection unit's gate charge pulls its S node 60 to 120 mV low at power-up, stage B drives AOUT
+to -1 V, servo B runs the wrong way while AOUT is below its input range, and the two 5 Hz high-passes
+overshoot, which is why start-up takes 345 ms at ss_cold. A boost of about ten times the servo
+tails, switched off by a 2.1 pF node charged from the tail line, brought the startup bench to 113 to
+156 ms at every corner. Its abrupt end moved AOUT by 12 to 19 mV near 70 to 100 ms, AOUT crossed
+VTH more often in the power-up, and tb_hi at tt then stopped at a DET edge at 10.2 ms (idd at
+4.6 ms, tb_hi at ff_hot at 0.605 s). The boost was left out, and the startup row stays open until
+the comparator's edges no longer stall the chain.
+
+### AOUT's mean under a large sine
+benches/amp.sp gives a -28 mV shift of AOUT's mean under a 400 mV sine at tt. With servo B alone,
+SB held at VREF and AOUT a 400 mV sine, the pair's common source follows AOUT below SB on negative
+half-waves, the AOUT-side device runs out of drain headroom and the VREF side takes part of the
+tail: the net current into SB is -7.6 pA at tt and -33.8 pA at ff_hot against a 20 to 23 pA tail.
+Swapping the pair's inputs (AOUT on the mirror side, the injection unit inverted) cut that to -0.8
+and -3.1 pA and the amp bench's shift to +3 mV, but in the chain thd_hi rose to 0.80% at tt and
+AOUT's settled mean under the sine was still about +70 mV, so the swap was reverted. The amp bench
+measures the drift in the first 50 ms after the sine starts; the settled shift in the chain is 45 to
+70 mV with either polarity. Not fixed.
 
 ### Transient stalls at power-up
 Every chain bench first stopped at power-up with 'timestep too small' (trouble at VREF or VB), as
