@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from .measure import band_rms
-from .spice import LINEAR, BENCHES, SimulationError, check_chain_gain, corner_deck, printed, run, settled_nodesets, setting
+from .spice import SMALL_SIGNAL, BENCHES, SimulationError, check_chain_gain, corner_deck, printed, run, settled_nodesets, setting
 from .waveform import WaveformError, read_wrdata
 
 
@@ -22,7 +22,7 @@ def main():
 .include {BENCHES / 'threshold.spice'}
 Vsig ESIG VREF dc 0 ac 1
 {nodesets}
-{LINEAR}
+{SMALL_SIGNAL}
 .control
 op
 ac dec 40 1 10k

@@ -106,6 +106,19 @@ none. gshunt leaves 10 fS there instead, so the stepping can finish. More would 
 saturates servo B, whose nodes run on about 20 pA."""
 
 
+SMALL_SIGNAL = ".options rshunt=3e13 gshunt=3e-14 itl1=1000"
+"""For the operating point of the .ac, .noise and loop-gain benches, which need no offset to better than a
+millivolt: 60 fS from every node to ground instead of LINEAR's 20 fS.
+
+At ss_cold Newton does not converge with LINEAR's shunts, neither from the settled nodesets nor from
+an operating point found with 200 fS, and ngspice then falls back to a transient operating point in a
+dead state. The nodes furthest from their DC values are the pair sources of the three load slices of
+stage A that are switched off in the high range: they hold 0.80 V of charge in the power-up run and
+sit near 2 mV at DC, on fA of leakage. With 60 fS Newton converges at every corner. It moves servo B's
+node by about 6 mV and AOUT by about 1 mV at ss_cold, so the mc bench, whose threshold rests on AOUT's
+rest, keeps LINEAR."""
+
+
 def steady_sources(range_level):
     """alter lines that hold the fixture's supply, reference, bias and RANGE at their final values.
 

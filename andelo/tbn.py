@@ -23,7 +23,7 @@ import numpy as np
 
 from . import beats
 from .measure import band_rms, detections, gaussian_noise, upcrossing_rate
-from .spice import (LINEAR, BENCHES, SimulationError, check_chain_gain, corner_deck, printed, run,
+from .spice import (SMALL_SIGNAL, BENCHES, SimulationError, check_chain_gain, corner_deck, printed, run,
                     settled_nodesets, setting)
 from .waveform import WaveformError, read_wrdata
 
@@ -41,7 +41,7 @@ def noise_spectrum(folder):
 .include {BENCHES / 'threshold.spice'}
 Vsig ESIG VREF dc 0 ac 1
 {settled_nodesets(folder, 1)}
-{LINEAR}
+{SMALL_SIGNAL}
 .control
 op
 ac dec 20 10 1k
