@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from .measure import band_rms
-from .spice import SMALL_SIGNAL, BENCHES, SimulationError, check_chain_gain, corner_deck, printed, run, settled_nodesets, setting
+from .spice import SHUNT_STEPS, BENCHES, CHAIN_UNSHUNTED, SimulationError, check_chain_gain, corner_deck, operating_run, printed, settled_nodesets, setting
 from .waveform import WaveformError, read_wrdata
 
 
@@ -17,21 +17,20 @@ def main():
     folder = Path(setting("DIR"))
     try:
         nodesets = settled_nodesets(folder, 1)
-        log = run("noise", corner_deck(f"""* noise: .noise and .ac of the channel, high range
+        log, options = operating_run("noise", lambda options: corner_deck(f"""* noise: .noise and .ac of the channel, high range
 .param range_level=1
 .include {BENCHES / 'threshold.spice'}
 Vsig ESIG VREF dc 0 ac 1
 {nodesets}
-{SMALL_SIGNAL}
+{options}
 .control
-op
 ac dec 40 1 10k
 let response = mag(v(aout) - v(vref))
 meas ac chain_gain find response at=120
 noise v(aout,vref) Vsig dec 50 0.1 10k
 setplot noise1
 wrdata noise.txt onoise_spectrum inoise_spectrum
-.endc"""), folder)
+.endc""", chain=CHAIN_UNSHUNTED), folder)
         frequency, (output, inputs) = read_wrdata(folder / "noise.txt", 2)
         gain = check_chain_gain(printed(log, "chain_gain"), log)
     except (SimulationError, WaveformError) as error:
@@ -40,6 +39,7 @@ wrdata noise.txt onoise_spectrum inoise_spectrum
     print(f"vn_uvrms = {band_rms(frequency, inputs, 70, 200) * 1e6:.6g}")
     print(f"aout_mvrms = {band_rms(frequency, output, 0.1, 10e3) * 1e3:.6g}")
     print(f"chain_gain = {gain:.6g}")
+    print(f"shunt_step = {SHUNT_STEPS.index(options) + 1}")
     return 0
 
 

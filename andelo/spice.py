@@ -45,13 +45,25 @@ def setting(name):
     return value
 
 
-def corner_deck(body):
-    """A deck on the channel's netlist at the sign-off tool's corner and sample."""
+CELLS = ROOT / "cells"
+CHAIN = [BENCHES / "channel.spice"]
+CHAIN_UNSHUNTED = [CELLS / "units.spice", CELLS / "andelo.spice", BENCHES / "fixture.spice"]
+"""The channel and its fixture without the chain transients' simulator options. Their 0.2 pF from
+every node to ground is there for the transients' sake; ngspice keeps the first cshunt option it
+reads, so a small-signal deck that must not carry it leaves channel.spice out."""
+
+
+def corner_deck(body, cells=(), chain=CHAIN):
+    """A deck on the channel's netlist at the sign-off tool's corner and sample.
+
+    `cells` are files read ahead of the channel's netlist: ngspice keeps the first definition of a
+    subcircuit, so a block defined there replaces the channel's own.
+    """
     return "\n".join([
         f"* {body.splitlines()[0].lstrip('* ')}",
         f".include {setting('HEADER')}",
         f".include {setting('NETLIST')}",
-        f".include {BENCHES / 'channel.spice'}",
+        *(f".include {cell}" for cell in [*cells, *chain]),
         body,
         ".end",
     ]) + "\n"
@@ -106,17 +118,32 @@ none. gshunt leaves 10 fS there instead, so the stepping can finish. More would 
 saturates servo B, whose nodes run on about 20 pA."""
 
 
-SMALL_SIGNAL = ".options rshunt=3e13 gshunt=3e-14 itl1=1000"
-"""For the operating point of the .ac, .noise and loop-gain benches, which need no offset to better than a
-millivolt: 60 fS from every node to ground instead of LINEAR's 20 fS.
+SHUNT_STEPS = (".options reltol=1e-4 rshunt=1e14 gshunt=1e-14 itl1=1000 srcsteps=0",
+               ".options reltol=1e-4 rshunt=3e13 gshunt=3e-14 itl1=1000")
+"""Node shunts for the operating point of the .ac, .noise and loop-gain benches, tried in turn.
 
-At ss_cold Newton does not converge with LINEAR's shunts, neither from the settled nodesets nor from
-an operating point found with 200 fS, and ngspice then falls back to a transient operating point in a
-dead state. The nodes furthest from their DC values are the pair sources of the three load slices of
-stage A that are switched off in the high range: they hold 0.80 V of charge in the power-up run and
-sit near 2 mV at DC, on fA of leakage. With 60 fS Newton converges at every corner. It moves servo B's
-node by about 6 mV and AOUT by about 1 mV at ss_cold, so the mc bench, whose threshold rests on AOUT's
-rest, keeps LINEAR."""
+The first is LINEAR's 20 fS a node, with which Newton converges from the settled nodesets at tt,
+ss_hot and ff_hot (there through gmin stepping); source stepping never helped and is left out. At
+ss_cold it does not converge, neither from the settled nodesets nor from an operating point found
+with 200 fS, and ngspice falls back to a transient operating point in a dead state. The nodes
+furthest from their DC values there are the pair sources of the three load slices of stage A that
+are switched off in the high range: they hold 0.80 V of charge after the power-up run and sit near
+2 mV at DC, on fA of leakage. With 60 fS a node Newton converges at ss_cold (not at ff_hot, where 1 pS
+would saturate servo B). 60 fS moves servo B's node by about 6 mV and AOUT by about 1 mV at ss_cold,
+which the noise and loop gain do not notice (at tt: 7.3734 and 7.3738 uVrms), but the mc bench's
+threshold, which rests on AOUT's rest, would."""
+
+
+def operating_run(name, deck, folder):
+    """Run deck(options) with each of SHUNT_STEPS until ngspice no longer falls back to a transient
+    operating point; return (log, options). The last log is returned as it is, for the bench's own
+    state check to refuse."""
+    for options in SHUNT_STEPS:
+        log = run(name, deck(options), folder)
+        if "Transient op" not in log:
+            break
+        print(f"{name}: no operating point with '{options}'", file=sys.stderr)
+    return log, options
 
 
 def steady_sources(range_level):

@@ -1,10 +1,15 @@
 """stab: phase margin of each feedback loop of the channel, by Middlebrook's voltage injection.
 
 Each loop is broken at a gate (a load unit's INN, an injection unit's INP) by a source in series,
-in a copy of the block's netlist written to the run folder. The gate side is driven from the
-other side through the source, so the loop keeps its DC state, and the loop gain is
--v(node) / v(gate side). Gate impedance is far above the node's at every crossover here, which
-is what the single injection needs.
+in a copy of the block's netlist written to the run folder and read ahead of the channel's own,
+so that its definition is the one the channel uses. The gate side is driven from the other side
+through the source, so the loop keeps its DC state, and the loop gain is -v(node) / v(gate side).
+Gate impedance is far above the node's at every crossover here, which is what the single
+injection needs.
+
+The whole channel is simulated, without the chain transients' node shunts. Its operating point
+comes from the settled nodesets of one power-up run per range, as in the noise bench, since the
+servos run on pA and Newton finds no operating point from scratch.
 """
 
 import sys
@@ -12,26 +17,23 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import ROOT, SimulationError, run, setting
+from .spice import (BENCHES, CELLS, CHAIN_UNSHUNTED, SimulationError, StateError, corner_deck, operating_run, printed, run,
+                    settled_nodesets, setting)
 from .waveform import WaveformError, read_wrdata
 
-CELLS = ROOT / "cells"
-
-# loop name: (cell file, instances broken, pin position, node broken, the node seen from the deck)
+# loop name: (cell file, instances broken, pin position, node broken, the node seen from the deck, the block)
 LOOPS = {
-    "stage_a": ("amp.spice", ["XAL1", "XAL2", "XAL3", "XAL4"], 2, "OA", "xamp.oa"),
-    "stage_b": ("amp.spice", ["XBL"], 2, "AOUT", "aout"),
-    "servo_a": ("amp.spice", ["XAI"], 1, "SA", "xamp.sa"),
-    "servo_b": ("amp.spice", ["XBI"], 1, "SB", "xamp.sb"),
-    "gain_in": ("gain_in.spice", ["XL"], 2, "OUT", "gout"),
+    "stage_a": ("amp.spice", ["XAL1", "XAL2", "XAL3", "XAL4"], 2, "OA", "xdut.xamp.oa", "xdut.xamp"),
+    "stage_b": ("amp.spice", ["XBL"], 2, "AOUT", "aout", "xdut.xamp"),
+    "servo_a": ("amp.spice", ["XAI"], 1, "SA", "xdut.xamp.sa", "xdut.xamp"),
+    "servo_b": ("amp.spice", ["XBI"], 1, "SB", "xdut.xamp.sb", "xdut.xamp"),
+    "gain_in": ("gain_in.spice", ["XL"], 2, "OUT", "xdut.gout", "xdut.xgain"),
 }
 RANGES = {"hi": 1, "lo": 0}
 
-# The amplifier's servos run on pA, so Newton finds no operating point for it: the amplifier's
-# operating point is the end of a 150 ms transient from 0 V. That transient can stop with
-# 'timestep too small'; a failed attempt costs minutes of CPU, so one step is tried and the bench
-# stops at the first loop that has no operating point.
-OPERATING_STEPS = ["150u"]
+# AOUT rests within a few mV of VREF in the channel's state; a fallback to a transient operating
+# point leaves it hundreds of mV away.
+REST_LIMIT = 0.05
 
 
 def broken(netlist, instances, pin, node):
@@ -108,65 +110,66 @@ def worst(margins):
     return name, margins[name]
 
 
-def deck(loop, range_level, netlist_file, step=OPERATING_STEPS[0]):
-    """A deck for one loop: the broken block, biased by the bias tree from IBIAS, at the corner."""
-    cell, _, _, node, seen = LOOPS[loop]
-    if cell == "gain_in.spice":
-        # The filter's input unit as the load on GOUT. Its output is held by a source of its own:
-        # into VREF's 10 kOhm it would move the load's INP and close a second loop.
-        circuit = """Rtip VREF ELECP {rsrc/2}
-Rring VREF ELECN {rsrc/2}
-Xgain ELECP ELECN GOUT VREF IGAIN VDD 0 gain_in
-XBP IBPF IBPF VDD VDD sg13_hv_pmos w=2u l=10u
-Xfilter GOUT VREF FILTER IBPF VDD 0 ota_narrow
-Vfilter FILTER 0 {vdd/2}
-XwG GOUT 0 cparasitic c=30f"""
-        probe = "xgain"
-        settings = [".options method=gear reltol=1e-4", ".control", "set num_threads=1"]
-    else:
-        circuit = f"""Vrange RANGE 0 {{{range_level}*vdd}}
-Vrangeb RANGEB 0 {{{1 - range_level}*vdd}}
-Xamp VREF AOUT RANGE RANGEB VREF IAMP ISRVA ISRVB VDD 0 amp
-XwA AOUT 0 cparasitic c=30f
-Caout AOUT 0 0.5p"""
-        probe = "xamp"
-        settings = [".options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-15", ".control", "set num_threads=1",
-                    f"optran 0 0 0 {step} 150m 0"]
-    lines = [
-        f"* stab: {loop} loop, range level {range_level}",
-        f".include {setting('HEADER')}",
-        f".include {setting('NETLIST')}",
-        f".include {netlist_file}",
-        "Vdd VDD 0 {vdd}",
-        "Vmid MID 0 {vdd/2}",
-        "Rref MID VREF 10k",
-        "Cref VREF 0 1n",
-        "Ibias IBIAS 0 {ibias}",
-        "Xbias IBIAS IGAIN IBPF IAMP ICMP ISRVA ISRVB VDD 0 bias",
-        circuit,
-        *settings,
-        "ac dec 40 0.01 1meg",
-        f"let loop = -v({seen})/v({probe}.{node.lower()}_loop)",
-        "wrdata loop.txt real(loop) imag(loop)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def operating_point(folder, range_level):
+    """(nodesets of the channel's DC state, the shunt options it converged with), from a settled power-up.
+
+    The loops are then broken from a converged operating point of the same circuit: a source of
+    0 V in series with a gate changes nothing at DC, so each broken deck's Newton starts at its solution.
+    """
+    nodesets = settled_nodesets(folder, range_level)
+    name = f"operating_{range_level}"
+    log, options = operating_run(name, lambda options: corner_deck(f"""* stab: operating point, range level {range_level}
+.param range_level={range_level}
+.include {BENCHES / 'threshold.spice'}
+Vsig ESIG VREF 0
+{nodesets}
+{options}
+.control
+op
+let rest = v(aout) - v(vref)
+echo aout_rest = $&rest
+wrnodev {name}.txt
+.endc""", chain=CHAIN_UNSHUNTED), folder)
+    check_state(log)
+    lines = (folder / f"{name}.txt").read_text().splitlines()
+    return "\n".join(".nodeset" + line[3:] for line in lines if line.startswith(".ic ")), options
 
 
-def measure(folder, loop, range_name):
+def deck(loop, range_level, netlist_file, nodesets, options):
+    """A deck for one loop: the channel with one block broken, at the corner, from the channel's operating point."""
+    _, _, _, node, seen, block = LOOPS[loop]
+    return corner_deck(f"""* stab: {loop} loop, range level {range_level}
+.param range_level={range_level}
+.include {BENCHES / 'threshold.spice'}
+Vsig ESIG VREF 0
+{nodesets}
+{options}
+.control
+ac dec 40 0.01 1meg
+let loop = -v({seen})/v({block}.{node.lower()}_loop)
+wrdata loop.txt real(loop) imag(loop)
+.endc""", cells=[netlist_file], chain=CHAIN_UNSHUNTED)
+
+
+def check_state(log):
+    """Refuse an operating point that ngspice found by its transient fallback, or whose AOUT is far from VREF."""
+    if "Transient op" in log:
+        raise StateError("ngspice fell back to a transient operating point: the state is not the channel's")
+    rest = printed(log, "aout_rest")
+    if abs(rest) > REST_LIMIT:
+        raise StateError(f"AOUT rests {rest * 1e3:.4g} mV from VREF: the state is not the channel's")
+    return rest
+
+
+def measure(folder, loop, range_name, nodesets, options):
     """Write the broken cell and its deck, simulate, and return (margin, crossover in Hz)."""
-    cell, instances, pin, node, _ = LOOPS[loop]
+    cell, instances, pin, node, _, _ = LOOPS[loop]
     netlist_file = folder / f"{loop}_{cell}"
     netlist_file.write_text(broken((CELLS / cell).read_text(), instances, pin, node))
     name = f"{loop}_{range_name}"
-    for step in OPERATING_STEPS:
-        try:
-            run(name, deck(loop, RANGES[range_name], netlist_file, step), folder)
-            break
-        except SimulationError as error:
-            if "Transient op failed" not in str(error) or step == OPERATING_STEPS[-1]:
-                raise
+    log = run(name, deck(loop, RANGES[range_name], netlist_file, nodesets, options), folder)
+    if "Transient op" in log:
+        raise StateError(f"{name}: ngspice fell back to a transient operating point from the channel's own")
     loop_file = folder / "loop.txt"
     frequency, (real, imaginary) = read_wrdata(loop_file, 2)
     loop_file.rename(folder / f"{name}.txt")
@@ -178,9 +181,12 @@ def main():
     folder = Path(setting("DIR"))
     margins = {}
     try:
-        for loop in LOOPS:
-            for range_name in (["hi"] if loop == "gain_in" else RANGES):
-                margin, frequency = measure(folder, loop, range_name)
+        for range_name, range_level in RANGES.items():
+            nodesets, options = operating_point(folder, range_level)
+            for loop in LOOPS:
+                if loop == "gain_in" and range_name != "hi":
+                    continue
+                margin, frequency = measure(folder, loop, range_name, nodesets, options)
                 name = loop if loop == "gain_in" else f"{loop}_{range_name}"
                 margins[name] = margin
                 print(f"{name}_pm_deg = {margin:.4g}")

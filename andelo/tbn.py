@@ -23,7 +23,7 @@ import numpy as np
 
 from . import beats
 from .measure import band_rms, detections, gaussian_noise, upcrossing_rate
-from .spice import (SMALL_SIGNAL, BENCHES, SimulationError, check_chain_gain, corner_deck, printed, run,
+from .spice import (BENCHES, CHAIN_UNSHUNTED, operating_run, SimulationError, check_chain_gain, corner_deck, printed, run,
                     settled_nodesets, setting)
 from .waveform import WaveformError, read_wrdata
 
@@ -36,21 +36,21 @@ BEAT_SPAN = 0.05
 
 def noise_spectrum(folder):
     """(frequency, AOUT density, input density, 120 Hz gain) of the settled channel, high range."""
-    log = run("tbn_noise", corner_deck(f"""* tbn: noise density at AOUT, high range
+    nodesets = settled_nodesets(folder, 1)
+    log, _ = operating_run("tbn_noise", lambda options: corner_deck(f"""* tbn: noise density at AOUT, high range
 .param range_level=1
 .include {BENCHES / 'threshold.spice'}
 Vsig ESIG VREF dc 0 ac 1
-{settled_nodesets(folder, 1)}
-{SMALL_SIGNAL}
+{nodesets}
+{options}
 .control
-op
 ac dec 20 10 1k
 let response = mag(v(aout) - v(vref))
 meas ac chain_gain find response at=120
 noise v(aout,vref) Vsig dec 20 0.1 20k
 setplot noise1
 wrdata aout_noise.txt onoise_spectrum inoise_spectrum
-.endc"""), folder)
+.endc""", chain=CHAIN_UNSHUNTED), folder)
     gain = check_chain_gain(printed(log, "chain_gain"), log)
     frequency, (output, inputs) = read_wrdata(Path(folder) / "aout_noise.txt", 2)
     return frequency, output, inputs, gain

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from andelo.stab import broken, crossover, phase_margin, worst
+from andelo.spice import SimulationError, StateError
+from andelo.stab import broken, check_state, crossover, phase_margin, worst
 
 FREQUENCY = np.logspace(-2, 6, 1601)
 
@@ -107,3 +108,21 @@ class TestServoHeldLoad:
 
     def test_inverted_loop_has_no_margin(self):
         assert phase_margin(FREQUENCY, -response(10.0)) == pytest.approx(-89.94, abs=0.1)
+
+
+class TestState:
+    def test_channel_state_passes(self):
+        assert check_state("aout_rest = -0.0012\n") == pytest.approx(-0.0012)
+
+    @pytest.mark.parametrize("rest", ["0.0712", "-0.0712"])
+    def test_far_from_vref_is_refused(self, rest):
+        with pytest.raises(StateError, match="from VREF"):
+            check_state(f"aout_rest = {rest}\n")
+
+    def test_fallback_is_refused(self):
+        with pytest.raises(StateError, match="transient operating point"):
+            check_state("Note: Transient op started\naout_rest = 0.0001\n")
+
+    def test_missing_rest_is_refused(self):
+        with pytest.raises(SimulationError):
+            check_state("chain_gain = 200\n")
