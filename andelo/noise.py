@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 from .measure import band_rms
-from .spice import SHUNT_STEPS, BENCHES, CHAIN_UNSHUNTED, SimulationError, check_chain_gain, corner_deck, operating_run, printed, settled_nodesets, setting
+from .spice import (BENCHES, CHAIN_UNSHUNTED, SMALL_SIGNAL, SimulationError, check_chain_gain, corner_deck, printed, run,
+                    settled_nodesets, setting)
 from .waveform import WaveformError, read_wrdata
 
 
@@ -17,12 +18,12 @@ def main():
     folder = Path(setting("DIR"))
     try:
         nodesets = settled_nodesets(folder, 1)
-        log, options = operating_run("noise", lambda options: corner_deck(f"""* noise: .noise and .ac of the channel, high range
+        log = run("noise", corner_deck(f"""* noise: .noise and .ac of the channel, high range
 .param range_level=1
 .include {BENCHES / 'threshold.spice'}
 Vsig ESIG VREF dc 0 ac 1
 {nodesets}
-{options}
+{SMALL_SIGNAL}
 .control
 ac dec 40 1 10k
 let response = mag(v(aout) - v(vref))
@@ -39,7 +40,6 @@ wrdata noise.txt onoise_spectrum inoise_spectrum
     print(f"vn_uvrms = {band_rms(frequency, inputs, 70, 200) * 1e6:.6g}")
     print(f"aout_mvrms = {band_rms(frequency, output, 0.1, 10e3) * 1e3:.6g}")
     print(f"chain_gain = {gain:.6g}")
-    print(f"shunt_step = {SHUNT_STEPS.index(options) + 1}")
     return 0
 
 

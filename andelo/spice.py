@@ -118,32 +118,13 @@ none. gshunt leaves 10 fS there instead, so the stepping can finish. More would 
 saturates servo B, whose nodes run on about 20 pA."""
 
 
-SHUNT_STEPS = (".options reltol=1e-4 rshunt=1e14 gshunt=1e-14 itl1=1000 srcsteps=0",
-               ".options reltol=1e-4 rshunt=3e13 gshunt=3e-14 itl1=1000")
-"""Node shunts for the operating point of the .ac, .noise and loop-gain benches, tried in turn.
+SMALL_SIGNAL = ".options reltol=1e-4 rshunt=1e14 gshunt=1e-14 itl1=1000 srcsteps=0"
+"""LINEAR for the operating point of the .ac, .noise and loop-gain decks on CHAIN_UNSHUNTED.
 
-The first is LINEAR's 20 fS a node, with which Newton converges from the settled nodesets at tt,
-ss_hot and ff_hot (there through gmin stepping); source stepping never helped and is left out. At
-ss_cold it does not converge, neither from the settled nodesets nor from an operating point found
-with 200 fS, and ngspice falls back to a transient operating point in a dead state. The nodes
-furthest from their DC values there are the pair sources of the three load slices of stage A that
-are switched off in the high range: they hold 0.80 V of charge after the power-up run and sit near
-2 mV at DC, on fA of leakage. With 60 fS a node Newton converges at ss_cold (not at ff_hot, where 1 pS
-would saturate servo B). 60 fS moves servo B's node by about 6 mV and AOUT by about 1 mV at ss_cold,
-which the noise and loop gain do not notice (at tt: 7.3734 and 7.3738 uVrms), but the mc bench's
-threshold, which rests on AOUT's rest, would."""
-
-
-def operating_run(name, deck, folder):
-    """Run deck(options) with each of SHUNT_STEPS until ngspice no longer falls back to a transient
-    operating point; return (log, options). The last log is returned as it is, for the bench's own
-    state check to refuse."""
-    for options in SHUNT_STEPS:
-        log = run(name, deck(options), folder)
-        if "Transient op" not in log:
-            break
-        print(f"{name}: no operating point with '{options}'", file=sys.stderr)
-    return log, options
+With the chain transients' 0.2 pF node shunts in the deck, Newton does not converge from the
+settled nodesets at ss_cold, and ngspice falls back to a transient operating point in a dead state
+(chain gain 32 V/V); the same deck without them converges directly. Source stepping never found an
+operating point that Newton and gmin stepping had missed, and a failed one costs minutes."""
 
 
 def steady_sources(range_level):

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import (BENCHES, CELLS, CHAIN_UNSHUNTED, SimulationError, StateError, corner_deck, operating_run, printed, run,
+from .spice import (BENCHES, CELLS, CHAIN_UNSHUNTED, SMALL_SIGNAL, SimulationError, StateError, corner_deck, printed, run,
                     settled_nodesets, setting)
 from .waveform import WaveformError, read_wrdata
 
@@ -111,19 +111,19 @@ def worst(margins):
 
 
 def operating_point(folder, range_level):
-    """(nodesets of the channel's DC state, the shunt options it converged with), from a settled power-up.
+    """Nodesets of the channel's DC state, from a settled power-up.
 
     The loops are then broken from a converged operating point of the same circuit: a source of
     0 V in series with a gate changes nothing at DC, so each broken deck's Newton starts at its solution.
     """
     nodesets = settled_nodesets(folder, range_level)
     name = f"operating_{range_level}"
-    log, options = operating_run(name, lambda options: corner_deck(f"""* stab: operating point, range level {range_level}
+    log = run(name, corner_deck(f"""* stab: operating point, range level {range_level}
 .param range_level={range_level}
 .include {BENCHES / 'threshold.spice'}
 Vsig ESIG VREF 0
 {nodesets}
-{options}
+{SMALL_SIGNAL}
 .control
 op
 let rest = v(aout) - v(vref)
@@ -132,10 +132,10 @@ wrnodev {name}.txt
 .endc""", chain=CHAIN_UNSHUNTED), folder)
     check_state(log)
     lines = (folder / f"{name}.txt").read_text().splitlines()
-    return "\n".join(".nodeset" + line[3:] for line in lines if line.startswith(".ic ")), options
+    return "\n".join(".nodeset" + line[3:] for line in lines if line.startswith(".ic "))
 
 
-def deck(loop, range_level, netlist_file, nodesets, options):
+def deck(loop, range_level, netlist_file, nodesets):
     """A deck for one loop: the channel with one block broken, at the corner, from the channel's operating point."""
     _, _, _, node, seen, block = LOOPS[loop]
     return corner_deck(f"""* stab: {loop} loop, range level {range_level}
@@ -143,7 +143,7 @@ def deck(loop, range_level, netlist_file, nodesets, options):
 .include {BENCHES / 'threshold.spice'}
 Vsig ESIG VREF 0
 {nodesets}
-{options}
+{SMALL_SIGNAL}
 .control
 ac dec 40 0.01 1meg
 let loop = -v({seen})/v({block}.{node.lower()}_loop)
@@ -161,13 +161,13 @@ def check_state(log):
     return rest
 
 
-def measure(folder, loop, range_name, nodesets, options):
+def measure(folder, loop, range_name, nodesets):
     """Write the broken cell and its deck, simulate, and return (margin, crossover in Hz)."""
     cell, instances, pin, node, _, _ = LOOPS[loop]
     netlist_file = folder / f"{loop}_{cell}"
     netlist_file.write_text(broken((CELLS / cell).read_text(), instances, pin, node))
     name = f"{loop}_{range_name}"
-    log = run(name, deck(loop, RANGES[range_name], netlist_file, nodesets, options), folder)
+    log = run(name, deck(loop, RANGES[range_name], netlist_file, nodesets), folder)
     if "Transient op" in log:
         raise StateError(f"{name}: ngspice fell back to a transient operating point from the channel's own")
     loop_file = folder / "loop.txt"
@@ -182,11 +182,11 @@ def main():
     margins = {}
     try:
         for range_name, range_level in RANGES.items():
-            nodesets, options = operating_point(folder, range_level)
+            nodesets = operating_point(folder, range_level)
             for loop in LOOPS:
                 if loop == "gain_in" and range_name != "hi":
                     continue
-                margin, frequency = measure(folder, loop, range_name, nodesets, options)
+                margin, frequency = measure(folder, loop, range_name, nodesets)
                 name = loop if loop == "gain_in" else f"{loop}_{range_name}"
                 margins[name] = margin
                 print(f"{name}_pm_deg = {margin:.4g}")

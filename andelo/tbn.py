@@ -23,7 +23,7 @@ import numpy as np
 
 from . import beats
 from .measure import band_rms, detections, gaussian_noise, upcrossing_rate
-from .spice import (BENCHES, CHAIN_UNSHUNTED, operating_run, SimulationError, check_chain_gain, corner_deck, printed, run,
+from .spice import (BENCHES, CHAIN_UNSHUNTED, SMALL_SIGNAL, SimulationError, check_chain_gain, corner_deck, printed, run,
                     settled_nodesets, setting)
 from .waveform import WaveformError, read_wrdata
 
@@ -37,12 +37,12 @@ BEAT_SPAN = 0.05
 def noise_spectrum(folder):
     """(frequency, AOUT density, input density, 120 Hz gain) of the settled channel, high range."""
     nodesets = settled_nodesets(folder, 1)
-    log, _ = operating_run("tbn_noise", lambda options: corner_deck(f"""* tbn: noise density at AOUT, high range
+    log = run("tbn_noise", corner_deck(f"""* tbn: noise density at AOUT, high range
 .param range_level=1
 .include {BENCHES / 'threshold.spice'}
 Vsig ESIG VREF dc 0 ac 1
 {nodesets}
-{options}
+{SMALL_SIGNAL}
 .control
 ac dec 20 10 1k
 let response = mag(v(aout) - v(vref))

@@ -307,35 +307,3 @@ class TestMcConfirmStart:
         assert float(out.split("thr_uv = ")[1].split()[0]) == pytest.approx(
             (0.014 + 1e-3 + 0.05e-3) / float(out.split("beat_gain = ")[1].split()[0]) * 1e6, rel=0.01)
 
-
-class TestOperatingRun:
-    """The operating point is taken with the smallest node shunt at which ngspice does not fall back."""
-
-    FALLBACK = "Note: Transient op started\nNote: Transient op finished successfully\n"
-
-    def runs(self, monkeypatch, logs):
-        decks = []
-
-        def run(name, deck, folder):
-            decks.append(deck)
-            return logs[len(decks) - 1]
-        monkeypatch.setattr(spice, "run", run)
-        return decks
-
-    def test_first_step_converges(self, monkeypatch, tmp_path):
-        decks = self.runs(monkeypatch, ["chain_gain = 200\n"])
-        log, options = spice.operating_run("noise", lambda options: f"deck {options}", tmp_path)
-        assert options == spice.SHUNT_STEPS[0] and decks == [f"deck {spice.SHUNT_STEPS[0]}"]
-
-    def test_fallback_takes_the_next_step(self, monkeypatch, tmp_path):
-        decks = self.runs(monkeypatch, [self.FALLBACK, "chain_gain = 200\n"])
-        log, options = spice.operating_run("noise", lambda options: f"deck {options}", tmp_path)
-        assert options == spice.SHUNT_STEPS[1] and log == "chain_gain = 200\n" and len(decks) == 2
-        assert "gshunt=1e-14" in decks[0] and "gshunt=3e-14" in decks[1]
-
-    def test_every_step_falling_back_returns_the_last_log(self, monkeypatch, tmp_path):
-        self.runs(monkeypatch, [self.FALLBACK] * len(spice.SHUNT_STEPS))
-        log, options = spice.operating_run("noise", lambda options: f"deck {options}", tmp_path)
-        assert "Transient op" in log and options == spice.SHUNT_STEPS[-1]
-        with pytest.raises(StateError, match="transient operating point"):
-            check_chain_gain(8e-6, log)
