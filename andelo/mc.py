@@ -21,8 +21,8 @@ import numpy as np
 from . import beats
 from .linear import RISE, beat_gain, midband
 from .measure import rising_edges
-from .spice import (GAIN_HIGH_RANGE, LINEAR, SimulationError, StateError, check_chain_gain, corner_deck, printed, run, settled_nodesets,
-                    setting, steady_sources)
+from .spice import (CHAIN_UNSHUNTED, GAIN_HIGH_RANGE, LINEAR, SMALL_SIGNAL, SimulationError, StateError, check_chain_gain,
+                    corner_deck, printed, run, settled_nodesets, setting, steady_sources)
 from .waveform import WaveformError, read_wrdata
 
 # After 200 ms of power-up AOUT is still 9 to 28 mV above VREF and the servos are moving, and
@@ -78,7 +78,7 @@ def main():
 Vsig ESIG VREF dc 0 ac 1
 Vth VTH MID dc {{dth}}
 {nodesets}
-{LINEAR}
+{SMALL_SIGNAL}
 .control
 op
 wrnodev operating.txt
@@ -101,7 +101,7 @@ else
   dc Vth $top $bottom {-step}
   wrdata sweep.txt v(det) v(vdd)
 end
-.endc"""), folder)
+.endc""", chain=CHAIN_UNSHUNTED), folder)
         gain = check_chain_gain(printed(log, "chain_gain"), log)
         rest, servo_b = printed(log, "aout_rest"), printed(log, "servo_b")
         frequency, (real, imaginary) = read_wrdata(folder / "response.txt", 2)
