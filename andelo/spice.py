@@ -119,7 +119,8 @@ saturates servo B, whose nodes run on about 20 pA."""
 
 
 SMALL_SIGNAL = ".options reltol=1e-4 rshunt=1e14 gshunt=1e-14 itl1=1000 srcsteps=0"
-"""LINEAR for the operating point of the .ac, .noise and loop-gain decks on CHAIN_UNSHUNTED.
+"""Options of the .ac, .noise and loop-gain decks, which run on CHAIN_UNSHUNTED: LINEAR with the
+chain's reltol and without source stepping.
 
 With the chain transients' 0.2 pF node shunts in the deck, Newton does not converge from the
 settled nodesets at ss_cold, and ngspice falls back to a transient operating point in a dead state
