@@ -73,9 +73,9 @@ def main():
     low, high = GAIN_HIGH_RANGE
     try:
         nodesets = settled_nodesets(folder, 1, SETTLE)
-        log = run("mc_point", corner_deck(f"""* mc: operating point, response and comparator trip, high range
+        operating = run("mc_op", corner_deck(f"""* mc: operating point, high range
 .param range_level=1
-Vsig ESIG VREF dc 0 ac 1
+Vsig ESIG VREF dc 0
 Vth VTH MID dc {{dth}}
 {nodesets}
 {SMALL_SIGNAL}
@@ -86,10 +86,22 @@ let aout_rest = v(aout) - v(mid)
 let servo_b = v(aout) - v(vref)
 echo aout_rest = $&aout_rest
 echo servo_b = $&servo_b
-let top = aout_rest + {span}
-let bottom = aout_rest - {span}
-set top = $&top
-set bottom = $&bottom
+.endc""", chain=CHAIN_UNSHUNTED), folder)
+        if "Transient op" in operating:
+            raise StateError("ngspice fell back to a transient operating point: the state is not the channel's")
+        rest, servo_b = printed(operating, "aout_rest"), printed(operating, "servo_b")
+
+        # The .ac and DC sweep each find their operating point again. From the converged one that
+        # takes Newton a few iterations, where from the settled nodesets it can take minutes.
+        converged = "\n".join(".nodeset" + line[3:] for line in (folder / "operating.txt").read_text().splitlines()
+                              if line.startswith(".ic "))
+        log = operating + run("mc_point", corner_deck(f"""* mc: response and comparator trip, high range
+.param range_level=1
+Vsig ESIG VREF dc 0 ac 1
+Vth VTH MID dc {{dth}}
+{converged}
+{SMALL_SIGNAL}
+.control
 ac dec 20 0.1 20k
 let response = v(aout) - v(vref)
 let magnitude = mag(response)
@@ -98,12 +110,11 @@ wrdata response.txt real(response) imag(response)
 if chain_gain lt {low:g} | chain_gain gt {high:g}
   echo no sweep of VTH from a state that is not the channel's
 else
-  dc Vth $top $bottom {-step}
+  dc Vth {rest + span:.9g} {rest - span:.9g} {-step}
   wrdata sweep.txt v(det) v(vdd)
 end
 .endc""", chain=CHAIN_UNSHUNTED), folder)
         gain = check_chain_gain(printed(log, "chain_gain"), log)
-        rest, servo_b = printed(log, "aout_rest"), printed(log, "servo_b")
         frequency, (real, imaginary) = read_wrdata(folder / "response.txt", 2)
         response = real + 1j * imaginary
         check_chain_gain(midband(frequency, response), log)

@@ -54,7 +54,9 @@ class TestDeadStateFailsTheBench:
     def test_refused_with_a_message(self, dead, bench, capsys):
         assert bench.main() == 1
         captured = capsys.readouterr()
-        assert "8.146e-06 V/V" in captured.err and "not the channel's" in captured.err
+        assert "not the channel's" in captured.err
+        # mc stops at its operating point's fallback, before any gain is measured
+        assert ("transient operating point" if bench is mc else "8.146e-06 V/V") in captured.err
         assert "vn_uvrms" not in captured.out and "pulses" not in captured.out and "thr_uv" not in captured.out
 
 
