@@ -21,8 +21,8 @@ import numpy as np
 from . import beats
 from .linear import RISE, beat_gain, midband
 from .measure import rising_edges
-from .spice import (CHAIN_UNSHUNTED, GAIN_HIGH_RANGE, LINEAR, SMALL_SIGNAL, SimulationError, StateError, check_chain_gain,
-                    corner_deck, printed, run, settled_nodesets, setting, steady_sources)
+from .spice import (GAIN_HIGH_RANGE, LINEAR, SimulationError, StateError, check_chain_gain, corner_deck, printed, run, settled_nodesets,
+                    setting, steady_sources)
 from .waveform import WaveformError, read_wrdata
 
 # After 200 ms of power-up AOUT is still 9 to 28 mV above VREF and the servos are moving, and
@@ -73,12 +73,12 @@ def main():
     low, high = GAIN_HIGH_RANGE
     try:
         nodesets = settled_nodesets(folder, 1, SETTLE)
-        operating = run("mc_op", corner_deck(f"""* mc: operating point, high range
+        log = run("mc_point", corner_deck(f"""* mc: operating point, response and comparator trip, high range
 .param range_level=1
-Vsig ESIG VREF dc 0
+Vsig ESIG VREF dc 0 ac 1
 Vth VTH MID dc {{dth}}
 {nodesets}
-{SMALL_SIGNAL}
+{LINEAR}
 .control
 op
 wrnodev operating.txt
@@ -86,22 +86,10 @@ let aout_rest = v(aout) - v(mid)
 let servo_b = v(aout) - v(vref)
 echo aout_rest = $&aout_rest
 echo servo_b = $&servo_b
-.endc""", chain=CHAIN_UNSHUNTED), folder)
-        if "Transient op" in operating:
-            raise StateError("ngspice fell back to a transient operating point: the state is not the channel's")
-        rest, servo_b = printed(operating, "aout_rest"), printed(operating, "servo_b")
-
-        # The .ac and DC sweep each find their operating point again. From the converged one that
-        # takes Newton a few iterations, where from the settled nodesets it can take minutes.
-        converged = "\n".join(".nodeset" + line[3:] for line in (folder / "operating.txt").read_text().splitlines()
-                              if line.startswith(".ic "))
-        log = operating + run("mc_point", corner_deck(f"""* mc: response and comparator trip, high range
-.param range_level=1
-Vsig ESIG VREF dc 0 ac 1
-Vth VTH MID dc {{dth}}
-{converged}
-{SMALL_SIGNAL}
-.control
+let top = aout_rest + {span}
+let bottom = aout_rest - {span}
+set top = $&top
+set bottom = $&bottom
 ac dec 20 0.1 20k
 let response = v(aout) - v(vref)
 let magnitude = mag(response)
@@ -110,11 +98,12 @@ wrdata response.txt real(response) imag(response)
 if chain_gain lt {low:g} | chain_gain gt {high:g}
   echo no sweep of VTH from a state that is not the channel's
 else
-  dc Vth {rest + span:.9g} {rest - span:.9g} {-step}
+  dc Vth $top $bottom {-step}
   wrdata sweep.txt v(det) v(vdd)
 end
-.endc""", chain=CHAIN_UNSHUNTED), folder)
+.endc"""), folder)
         gain = check_chain_gain(printed(log, "chain_gain"), log)
+        rest, servo_b = printed(log, "aout_rest"), printed(log, "servo_b")
         frequency, (real, imaginary) = read_wrdata(folder / "response.txt", 2)
         response = real + 1j * imaginary
         check_chain_gain(midband(frequency, response), log)
