@@ -72,6 +72,21 @@ def corner_deck(body, cells=(), chain=CHAIN):
 SETTLE_STEPS = (0.5e-3, 0.4e-3)
 """Largest steps of the power-up run, the second for a retry: where it stalls depends on the path."""
 
+SETTLE_RAMP = 5e-3
+"""Supply ramp of the power-up run, in place of the fixture's 100 us, with IBIAS drawn once the supply is up.
+
+The run only has to end near the quiet state. With the fixture's ramp it spends more than half its
+CPU in the first 6 ms, and mismatch sample 1 stalled there at 2.6 ms; with 5 ms it takes 14% less CPU
+at tt, sample 1 gets through, and the state at 0.4 s is the same within 0.01 mV at AOUT."""
+
+
+def settle_ramp(range_level, ramp=SETTLE_RAMP):
+    """alter lines that ramp the supply, reference and RANGE over `ramp`, then draw IBIAS."""
+    vdd, ibias = float(setting("VDD")), float(setting("IBIAS"))
+    ramps = [f"alter @{source}[pwl] = [ 0 0 {ramp:g} {value:.9g} ]" for source, value in
+             (("vdd", vdd), ("vmid", vdd / 2), ("vrange", range_level * vdd))]
+    return "\n".join([*ramps, f"alter @ibias[pwl] = [ 0 0 {ramp:g} 0 {ramp + 0.1e-3:g} {ibias:.9g} ]"])
+
 
 def settled_nodesets(folder, range_level, settle=0.4):
     """Node voltages of the channel after a power-up transient, as .nodeset lines for an operating point.
@@ -91,6 +106,7 @@ def settled_nodesets(folder, range_level, settle=0.4):
 .include {BENCHES / 'threshold_parked.spice'}
 Vsig ESIG VREF 0
 .control
+{settle_ramp(range_level)}
 save v(aout)
 tran 50u {settle} 0 {step:g} uic
 wrnodev settled.txt

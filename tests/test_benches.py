@@ -249,6 +249,8 @@ class TestSettle:
     def runs(self, tmp_path, monkeypatch, failures):
         monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
         monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+        monkeypatch.setenv("SIGNOFF_VDD", "2.7")
+        monkeypatch.setenv("SIGNOFF_IBIAS", "1.82e-08")
         decks = []
 
         def run(name, deck, folder):
@@ -265,6 +267,15 @@ class TestSettle:
         assert spice.settled_nodesets(tmp_path, 1).count(".nodeset") == 12
         assert len(decks) == 2 and "0.0005 uic" in decks[0] and "0.0004 uic" in decks[1]
         assert "stalled" in capsys.readouterr().err
+
+    def test_slow_supply_ramp_then_bias(self, tmp_path, monkeypatch):
+        decks = self.runs(tmp_path, monkeypatch, 0)
+        spice.settled_nodesets(tmp_path, 0)
+        assert "alter @vdd[pwl] = [ 0 0 0.005 2.7 ]" in decks[0]
+        assert "alter @vmid[pwl] = [ 0 0 0.005 1.35 ]" in decks[0]
+        assert "alter @vrange[pwl] = [ 0 0 0.005 0 ]" in decks[0]
+        assert "alter @ibias[pwl] = [ 0 0 0.005 0 0.0051 1.82e-08 ]" in decks[0]
+        assert decks[0].index("alter @vdd") < decks[0].index("tran ")
 
     def test_two_stalls_fail(self, tmp_path, monkeypatch):
         self.runs(tmp_path, monkeypatch, 2)
