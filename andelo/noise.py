@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 from .measure import band_rms
-from .spice import LINEAR, BENCHES, SimulationError, check_chain_gain, corner_deck, printed, run, settled_nodesets, setting
+from .spice import (BENCHES, CHAIN_UNSHUNTED, SMALL_SIGNAL, SimulationError, check_chain_gain, corner_deck, printed, run,
+                    settled_nodesets, setting)
 from .waveform import WaveformError, read_wrdata
 
 
@@ -22,16 +23,15 @@ def main():
 .include {BENCHES / 'threshold.spice'}
 Vsig ESIG VREF dc 0 ac 1
 {nodesets}
-{LINEAR}
+{SMALL_SIGNAL}
 .control
-op
 ac dec 40 1 10k
 let response = mag(v(aout) - v(vref))
 meas ac chain_gain find response at=120
 noise v(aout,vref) Vsig dec 50 0.1 10k
 setplot noise1
 wrdata noise.txt onoise_spectrum inoise_spectrum
-.endc"""), folder)
+.endc""", chain=CHAIN_UNSHUNTED), folder)
         frequency, (output, inputs) = read_wrdata(folder / "noise.txt", 2)
         gain = check_chain_gain(printed(log, "chain_gain"), log)
     except (SimulationError, WaveformError) as error:

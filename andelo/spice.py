@@ -45,13 +45,25 @@ def setting(name):
     return value
 
 
-def corner_deck(body):
-    """A deck on the channel's netlist at the sign-off tool's corner and sample."""
+CELLS = ROOT / "cells"
+CHAIN = [BENCHES / "channel.spice"]
+CHAIN_UNSHUNTED = [CELLS / "units.spice", CELLS / "andelo.spice", BENCHES / "fixture.spice"]
+"""The channel and its fixture without the chain transients' simulator options. Their 0.2 pF from
+every node to ground is there for the transients' sake; ngspice keeps the first cshunt option it
+reads, so a small-signal deck that must not carry it leaves channel.spice out."""
+
+
+def corner_deck(body, cells=(), chain=CHAIN):
+    """A deck on the channel's netlist at the sign-off tool's corner and sample.
+
+    `cells` are files read ahead of the channel's netlist: ngspice keeps the first definition of a
+    subcircuit, so a block defined there replaces the channel's own.
+    """
     return "\n".join([
         f"* {body.splitlines()[0].lstrip('* ')}",
         f".include {setting('HEADER')}",
         f".include {setting('NETLIST')}",
-        f".include {BENCHES / 'channel.spice'}",
+        *(f".include {cell}" for cell in [*cells, *chain]),
         body,
         ".end",
     ]) + "\n"
@@ -59,6 +71,21 @@ def corner_deck(body):
 
 SETTLE_STEPS = (0.5e-3, 0.4e-3)
 """Largest steps of the power-up run, the second for a retry: where it stalls depends on the path."""
+
+SETTLE_RAMP = 5e-3
+"""Supply ramp of the power-up run, in place of the fixture's 100 us, with IBIAS drawn once the supply is up.
+
+The run only has to end near the quiet state. With the fixture's ramp it spends more than half its
+CPU in the first 6 ms, and mismatch sample 1 stalled there at 2.6 ms; with 5 ms it takes 14% less CPU
+at tt, sample 1 gets through, and the state at 0.4 s is the same within 0.01 mV at AOUT."""
+
+
+def settle_ramp(range_level, ramp=SETTLE_RAMP):
+    """alter lines that ramp the supply, reference and RANGE over `ramp`, then draw IBIAS."""
+    vdd, ibias = float(setting("VDD")), float(setting("IBIAS"))
+    ramps = [f"alter @{source}[pwl] = [ 0 0 {ramp:g} {value:.9g} ]" for source, value in
+             (("vdd", vdd), ("vmid", vdd / 2), ("vrange", range_level * vdd))]
+    return "\n".join([*ramps, f"alter @ibias[pwl] = [ 0 0 {ramp:g} 0 {ramp + 0.1e-3:g} {ibias:.9g} ]"])
 
 
 def settled_nodesets(folder, range_level, settle=0.4):
@@ -79,6 +106,7 @@ def settled_nodesets(folder, range_level, settle=0.4):
 .include {BENCHES / 'threshold_parked.spice'}
 Vsig ESIG VREF 0
 .control
+{settle_ramp(range_level)}
 save v(aout)
 tran 50u {settle} 0 {step:g} uic
 wrnodev settled.txt
@@ -104,6 +132,16 @@ At ff_hot Newton does not converge from the settled nodesets, and gmin stepping 
 default gmin and then fails on its last step, which takes the diagonal conductance from 1 pS to
 none. gshunt leaves 10 fS there instead, so the stepping can finish. More would not do: 1 pS a node
 saturates servo B, whose nodes run on about 20 pA."""
+
+
+SMALL_SIGNAL = ".options reltol=1e-4 rshunt=1e14 gshunt=1e-14 itl1=1000 srcsteps=0"
+"""Options of the .ac, .noise and loop-gain decks, which run on CHAIN_UNSHUNTED: LINEAR with the
+chain's reltol and without source stepping.
+
+With the chain transients' 0.2 pF node shunts in the deck, Newton does not converge from the
+settled nodesets at ss_cold, and ngspice falls back to a transient operating point in a dead state
+(chain gain 32 V/V); the same deck without them converges directly. Source stepping never found an
+operating point that Newton and gmin stepping had missed, and a failed one costs minutes."""
 
 
 def steady_sources(range_level):

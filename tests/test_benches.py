@@ -45,8 +45,8 @@ class TestDeadStateFailsTheBench:
         log = (CASES / "dead_state_ngspice.txt").read_text()
         spectrum = (CASES / "dead_state_noise.txt").read_text()
         files = {"noise.txt": spectrum, "aout_noise.txt": spectrum}
-        for module in (noise, tbn, mc):
-            monkeypatch.setattr(module, "run", fake_run(log, files, tmp_path))
+        for module in (spice, noise, tbn, mc):
+            monkeypatch.setattr(module, "run", fake_run(log, files, tmp_path), raising=False)
             monkeypatch.setattr(module, "settled_nodesets", lambda *args: ".nodeset v(aout)=1.5")
         return tmp_path
 
@@ -54,7 +54,9 @@ class TestDeadStateFailsTheBench:
     def test_refused_with_a_message(self, dead, bench, capsys):
         assert bench.main() == 1
         captured = capsys.readouterr()
-        assert "8.146e-06 V/V" in captured.err and "not the channel's" in captured.err
+        assert "not the channel's" in captured.err
+        # mc stops at its operating point's fallback, before any gain is measured
+        assert ("transient operating point" if bench is mc else "8.146e-06 V/V") in captured.err
         assert "vn_uvrms" not in captured.out and "pulses" not in captured.out and "thr_uv" not in captured.out
 
 
@@ -247,6 +249,8 @@ class TestSettle:
     def runs(self, tmp_path, monkeypatch, failures):
         monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
         monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+        monkeypatch.setenv("SIGNOFF_VDD", "2.7")
+        monkeypatch.setenv("SIGNOFF_IBIAS", "1.82e-08")
         decks = []
 
         def run(name, deck, folder):
@@ -263,6 +267,15 @@ class TestSettle:
         assert spice.settled_nodesets(tmp_path, 1).count(".nodeset") == 12
         assert len(decks) == 2 and "0.0005 uic" in decks[0] and "0.0004 uic" in decks[1]
         assert "stalled" in capsys.readouterr().err
+
+    def test_slow_supply_ramp_then_bias(self, tmp_path, monkeypatch):
+        decks = self.runs(tmp_path, monkeypatch, 0)
+        spice.settled_nodesets(tmp_path, 0)
+        assert "alter @vdd[pwl] = [ 0 0 0.005 2.7 ]" in decks[0]
+        assert "alter @vmid[pwl] = [ 0 0 0.005 1.35 ]" in decks[0]
+        assert "alter @vrange[pwl] = [ 0 0 0.005 0 ]" in decks[0]
+        assert "alter @ibias[pwl] = [ 0 0 0.005 0 0.0051 1.82e-08 ]" in decks[0]
+        assert decks[0].index("alter @vdd") < decks[0].index("tran ")
 
     def test_two_stalls_fail(self, tmp_path, monkeypatch):
         self.runs(tmp_path, monkeypatch, 2)
@@ -306,3 +319,4 @@ class TestMcConfirmStart:
         assert "confirm = 0" in out
         assert float(out.split("thr_uv = ")[1].split()[0]) == pytest.approx(
             (0.014 + 1e-3 + 0.05e-3) / float(out.split("beat_gain = ")[1].split()[0]) * 1e6, rel=0.01)
+
