@@ -259,6 +259,28 @@ chain (gain 8e-6). The operating-point options now add 10 fS from every node to 
 would saturate servo B, whose nodes run on about 20 pA. This is a workaround, and the cause is not
 known.
 
+### Small-signal operating point lost at ss_cold
+The noise bench gave no figure at ss_cold: its operating point fell back to a dead transient state
+(32 V/V). The settled power-up state was sound (AOUT 0.23 mV from VREF at 0.4 s). The same deck,
+with the same nodesets and options, converges directly (195.4 V/V) once the 0.2 pF from every node
+that the chain's transient options add is left out, and falls back with it. The .ac, .noise and
+loop-gain decks now read the cells and the fixture without the transient options, and noise has a
+figure at every corner.
+
+### Loop gain without an operating point
+stab took the amplifier's operating point from a 150 ms transient of the block alone, which stopped
+with 'timestep too small' after four loops at tt and at the first loop at ss_cold. It now breaks
+each loop in the whole channel, from one converged operating point a range after one power-up, and
+refuses a fallback state or AOUT more than 50 mV from VREF. It gives figures at tt, ss_cold and
+ss_hot; at ff_hot Newton, gmin stepping and the transient fallback all fail at servo A's loop in the
+high range, where the old method gave 74.95 deg. Not fixed.
+
+### Power-up stalls before the nodesets
+The power-up that gives the nodesets of the small-signal benches and mc stalled in its first 3 ms
+for some mismatch samples. It now ramps the supply over 5 ms instead of 100 us; samples 1 and 4 get
+through, AOUT's settled state moves by less than 0.01 mV, and the noise figure at tt is unchanged.
+The chain transients keep the 100 us ramp of the specification's benches.
+
 ### Mismatch samples without an operating point
 After a 200 ms power-up, AOUT was still 9 to 28 mV off VREF and the servos were moving, and Newton
 failed in some samples. The power-up before each operating point is now 400 ms, as in the noise
