@@ -110,18 +110,22 @@ still fails; each open case is also on the pending list (signoff/pending).
      - Chain transients stall at the comparator's edges with a wire-sized shunt; the chain decks
        carried 0.2 pF on every node.
      - High
-     - Not found. Bisection ruled out the second stage's load, fast edges as such and the node
-       that ngspice names; the hysteresis loop is the strongest trigger, and every node leaving a
-       rail stalls at 1 fF. Two other hysteresis circuits were tried and dropped. Trapezoidal
-       integration gets the chain through the edges with the 0.2 pF shunt.
+     - Partly found. With `set ngdebug` every retry of the stalled step is a NaN solution, and
+       the node ngspice names is only the first it checks. At power-up the cause is trapezoidal
+       ringing on the PSP and cap_cmim internal nodes (backward Euler runs the power-up at 1 fF);
+       at the comparator's first release the regenerative step falls within one 0.5 ms step with
+       either integration. Two other hysteresis circuits were tried and dropped. Trapezoidal
+       integration gets the chain through most edges with the 0.2 pF shunt.
      - Open, on the pending list (convergence): the chain decks keep 0.2 pF (doc/failures.md).
    * - F5
      - The plain-pair servos slew on large signals and at power-up: AOUT's mean at -48 mV in
        thd_hi at ff_hot, +41 mV overshoot at 170 ms in start-up at ss_cold.
      - Medium
      - Less charge on S at power-up (one injection unit a servo), stage A's distortion removed.
-     - Row startup (bench startup, both ranges). Open: benches/amp.sp still shows AOUT's mean
-       moving -27 mV (hi) and -31 mV (lo) during its 400 mV THD run at tt, against 5 mV.
+     - Row startup (bench startup, both ranges): 345 ms at ss_cold, open; a start-up boost met it
+       at every corner but stalled the chain and was left out. Open: benches/amp.sp still shows
+       AOUT's mean moving -27 mV (hi) and -31 mV (lo) during its 400 mV THD run at tt, against
+       5 mV; the cause is servo B's AOUT-side device losing headroom (doc/failures.md).
    * - F6
      - The noisy detection row met on one seed at about 2.3 sigma.
      - Medium
@@ -143,7 +147,9 @@ still fails; each open case is also on the pending list (signoff/pending).
      - Medium
      - noise, tbn and mc refuse a state whose 120 Hz gain in the high range is outside 100 to 400
        V/V; the operating point keeps 10 fS a node so that gmin stepping finishes at ff_hot.
-     - Tests of the check on a recorded dead state (tests/cases); row noise at ff_hot.
+     - Tests of the check on a recorded dead state (tests/cases); rows noise and aout_noise at
+       every corner, the small-signal decks without the transient shunt (doc/failures.md); stab
+       refuses a fallback state too.
    * - F9
      - units.spice defined several times, the unit bench never in the load orientation, CI near
        200 minutes on 2 cores.
@@ -164,7 +170,8 @@ still fails; each open case is also on the pending list (signoff/pending).
      - A linear servo B refers its mirror mismatch through I/gm: about 42 uV input-referred sigma.
      - High
      - Servo B stays a plain weak-inversion pair (400 um2 pair, 1000 um2 mirror).
-     - mc prints each sample's servo B offset; row thr_spread.
+     - mc prints each sample's servo B offset; row thr_spread. Servo B's junction leakage at
+       70 C is balanced by an off PMOS on SB, which brought detection back at ff_hot.
    * - G2
      - Several gates on SA pull it at power-up in the low range, and unequal high-passes lengthen
        the start-up to about 320 ms at the slow corners.
