@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 include mk/netlist.mk
 
-.PHONY: all deps tb ac noise thd mc startup tbn-seeds model layout pex test check signoff clean
+.PHONY: all deps tb ac noise thd mc startup tbn-seeds crossings model layout pex test check signoff clean
 
 all: netlist
 
@@ -44,6 +44,10 @@ tbn-seeds: deps netlist layout
 	  ANDELO_SEED=$$seed signoff sim $(CONFIG) tbn --corner $(CORNER) > build/tbn_seed$$seed.log 2>&1 || status=1; \
 	  echo "seed $$seed: $$(grep -m1 '^tbn ' build/tbn_seed$$seed.log)"; \
 	done; exit $$status
+
+# Each block bench once at the corner crossings, outside CI: schematic, two ngspice runs at a time
+crossings: deps netlist
+	$(PYTHON) tools/crossings.py
 
 model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
