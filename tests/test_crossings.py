@@ -131,3 +131,26 @@ class TestTable:
         assert not crossings.judge(4.99, (5.0, 9.0)) and not crossings.judge(9.01, (5.0, 9.0))
         with pytest.raises(ValueError):
             crossings.judge(float("nan"), (5.0, 9.0))
+
+
+class TestCollect:
+    def collect(self, tmp_path):
+        return crossings.run_one("bpf", BY_NAME["ss_cold_bcs"], tmp_path, simulate=False)
+
+    def test_missing_run(self, tmp_path):
+        assert self.collect(tmp_path)[3] == "not run"
+
+    def test_unfinished_run(self, tmp_path):
+        folder = tmp_path / "bpf" / "ss_cold_bcs"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("f_lo_hz = 70\n")
+        assert self.collect(tmp_path)[2:] == ({"f_lo_hz": 70.0}, "unfinished")
+
+    def test_finished_run(self, tmp_path):
+        folder = tmp_path / "bpf" / "ss_cold_bcs"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("f_lo_hz = 70\nf_hi_hz = 200\n")
+        (folder / "exit").write_text("0\n")
+        assert self.collect(tmp_path)[2:] == ({"f_lo_hz": 70.0, "f_hi_hz": 200.0}, None)
+        (folder / "run.log").write_text("f_lo_hz = 70\n")
+        assert self.collect(tmp_path)[3] == "no figure: f_hi_hz"

@@ -140,8 +140,10 @@ def run_one(block, crossing, out_dir, simulate):
         with open(log_path, "w") as log_file:
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log_file, stderr=subprocess.STDOUT)
         (folder / "exit").write_text(f"{result.returncode}\n")
-    if not log_path.exists() or not (folder / "exit").exists():
+    if not log_path.exists():
         return block, crossing.name, {}, "not run"
+    if not (folder / "exit").exists():
+        return block, crossing.name, parse_figures(log_path.read_text(errors="replace")), "unfinished"
     log = log_path.read_text(errors="replace")
     figures = parse_figures(log)
     problem = run_problem(log, int((folder / "exit").read_text()), figures, expected)
