@@ -26,10 +26,10 @@ and every chain bench simulates its extracted netlist.
 
 The figures come from one run of `.ci/run` on a clean clone (`signoff run signoff/andelo.toml`,
 2026-12-23). In every bench the filter core is its extracted layout and the other blocks are
-schematic netlists. "stops" means that ngspice stopped that run
-with 'timestep too small'; "refused" means that the operating point fell back to a dead transient
-state and the bench gave no figure (How the benches work). "pending" means the row is on
-signoff/pending with its reason; a stretch row gates nothing.
+schematic netlists. "stops" means that ngspice stopped that run with 'timestep too small'; "no op"
+means that the operating point of a small-signal bench was not found and the bench gave no figure
+(How the benches work). "pending" means the row is on signoff/pending with its reason; a stretch
+row gates nothing.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -37,39 +37,63 @@ signoff/pending with its reason; a stretch row gates nothing.
 | gain_lo, midband gain at 120 Hz, low range (V/V) | 42.5 to 57.5 | 50.83 | 49.35 | 48.95 | 50.44 | met |
 | f_lo, filter lower corner (Hz), extracted core | 55 to 85 | 72.5 | 65.3 | 64.8 | 81.2 | met |
 | f_hi, filter upper corner (Hz), extracted core | 165 to 245 | 205.7 | 186.1 | 184.8 | 229.2 | met |
-| thd_hi, 2 mV peak, high range (%) | at most 1 | 0.51 | 0.84 | 0.28 | 0.50 | met |
-| thd_lo, 8 mV peak, low range (%) | at most 1 | 0.43 | 0.79 | 0.31 | 0.60 | met |
-| thd stretch, both ranges (%) | at most 0.3 | 0.51, 0.43 | 0.84, 0.79 | 0.28, 0.31 | 0.50, 0.60 | missed (stretch) |
-| noise, input-referred 70 to 200 Hz (uVrms) | at most 20 | 7.37 | refused | 7.94 | 7.99 | pending |
-| aout_noise, AOUT 0.1 Hz to 10 kHz (mVrms, project) | at most 2.3 | 1.73 | refused | 1.79 | 1.93 | pending |
-| det_hi_pulses, six 300 uV beats | 6 | 6 | stops | 6 | 0 | pending |
-| det_hi_latency (ms) | at most 8 | 3.98 | stops | 4.36 | 250 | pending |
+| thd_hi, 2 mV peak, high range (%) | at most 1 | 0.51 | 0.84 | 0.28 | 0.53 | met |
+| thd_lo, 8 mV peak, low range (%) | at most 1 | 0.43 | 0.79 | 0.32 | 0.63 | met |
+| thd stretch, both ranges (%) | at most 0.3 | 0.51, 0.43 | 0.84, 0.79 | 0.28, 0.32 | 0.53, 0.63 | missed (stretch) |
+| noise, input-referred 70 to 200 Hz (uVrms) | at most 20 | 7.40 | 7.00 | 7.96 | no op | pending |
+| aout_noise, AOUT 0.1 Hz to 10 kHz (mVrms, project) | at most 2.3 | 1.75 | 1.60 | 1.81 | no op | pending |
+| det_hi_pulses, six 300 uV beats | 6 | stops | stops | 6 | 6 | pending |
+| det_hi_latency (ms) | at most 8 | stops | stops | 4.02 | 3.97 | pending |
 | det_hi_quarter, six 75 uV beats | 0 | 0 | 0 | 0 | 0 | met |
-| det_lo_pulses, six 1.2 mV beats | 6 | stops | stops | 6 | 0 | pending |
-| det_lo_latency (ms) | at most 8 | stops | stops | 4.08 | 250 | pending |
+| det_lo_pulses, six 1.2 mV beats | 6 | stops | 6 | 6 | stops | pending |
+| det_lo_latency (ms) | at most 8 | stops | 3.77 | 3.82 | stops | pending |
 | det_lo_quarter, six 300 uV beats | 0 | 0 | 0 | 0 | 0 | met |
-| det_lo_largest, six 8 mV beats (project) | 6 | 6 | stops | stops | stops | pending |
+| det_lo_largest, six 8 mV beats (project) | 6 | 6 | 6 | 6 | 6 | met |
 | det_hi_smallest_pulses, six 200 uV beats (project) | 6 | 0 | 1 | 0 | 0 | pending |
 | det_hi_smallest_latency (ms, project) | at most 8 | 250 | 250 | 250 | 250 | pending |
 | det_noisy_pulses, with noise, tt | 6 | 6 | | | | met |
-| det_noisy_latency, with noise, tt (ms) | at most 8 | 4.17 | | | | met |
-| thr_spread, threshold sigma, 30 samples (uV) | at most 20 | 7 samples stop | | | | pending |
-| mc_confirm, 1.1 and 0.9 times the threshold (project) | 1 | 7 samples stop | | | | pending |
+| det_noisy_latency, with noise, tt (ms) | at most 8 | 4.16 | | | | met |
+| thr_spread, threshold sigma, 30 samples (uV) | at most 20 | 8 samples stop | | | | pending |
+| mc_confirm, 1.1 and 0.9 times the threshold (project) | 1 | 0 (8 samples stop) | | | | pending |
 | idd_hi, quiet supply current, tt (uA) | at most 2 (stretch 1) | 0.862 | | | | met, stretch met |
 | idd_lo, quiet supply current, tt (uA) | at most 2 (stretch 1) | 0.987 | | | | met, stretch met |
-| stability, smallest phase margin (deg) | at least 60 | stops after 76.3 | stops | 77.7 | 75.0 | pending |
-| startup, AOUT within 2 mV of rest (ms) | at most 300 | 298 | 345 | 291 | 246 | pending |
+| stability, smallest phase margin (deg) | at least 60 | 76.3 | 77.3 | no op | no op | pending |
+| startup, AOUT within 2 mV of rest (ms) | at most 300 | 298 | 345 | 291 | 243 | pending |
 | model_gain (dB) | at most 0.5 | no bench | | | | pending |
 | cmp_dynamic_trip, 1 ms excursion against slow trip (mV, project) | at most 1.5 | 5.87 | 5.58 | 5.53 | 6.13 | pending |
 | cmp_hysteresis, trip minus release (mV, project) | 5 to 9 | 6.47 | 6.12 | 7.40 | 7.06 | met |
 | bias_ratio, worst output against its share of IBIAS (%, project) | at most 5 | 1.61 | 1.09 | 1.49 | 3.14 | met |
 | bias_current, bias tree with IBIAS (nA, project) | at most 60 | 31.3 | 28.5 | 35.8 | 35.8 | met |
 
-The idd figures come from `signoff sim signoff/andelo.toml idd --corner tt` on the final commit: in
-that run the bench had stopped in its power-up with a largest step of 1 ms, and now takes 0.5 ms,
-as the detection benches do (tb_hi prints 0.863 uA at tt over the same window). tbn at tt injects 1.70 mVrms at the threshold, and Rice's formula
-expects 0.0003 false crossings in its run. The stab bench's loops that ran have 75 to 91 degrees,
-the smallest being stage A's load loop in the low range.
+tbn at tt injects 1.74 mVrms at the threshold, and Rice's formula expects 0.0003 false crossings in
+its run. The stab bench's loops have 76 to 91 degrees at tt and ss_cold, the smallest being stage
+A's load loop in the low range. In mc, each sample that ran gave confirm = 0: the confirming beat
+at 1.1 times the threshold peaks above the comparator's slow trip but below its trip for a 1 ms
+excursion (cmp_dynamic_trip).
+
+## Crossings
+
+`make crossings` runs each block bench once at the crossings that the locked corners leave out
+(tools/crossings.py, outside CI, schematic netlists, the filter core too). The passives follow the
+transistors (wcs with mos_ss, bcs with mos_ff) except in the last two columns, where they sit at the
+opposite corner. Figures from one run of `python3 tools/crossings.py`, 2026-12-23.
+
+| block, figure | ss 0 C 3.3 V | ff 70 C 2.7 V | ff 0 C 3.3 V | ss 0 C 2.7 V, bcs | ff 70 C 3.3 V, wcs | limit |
+|---|---|---|---|---|---|---|
+| bias, ratio error (%) | 1.82 | 1.72 | 2.28 | 1.09 | 3.14 | at most 5 |
+| bias, tree current (nA) | 28.5 | 35.8 | 28.5 | 28.5 | 35.8 | at most 60 |
+| bpf, f_lo (Hz) | 64.95 | 79.68 | 80.67 | 79.30 | 65.36 | 55 to 85 |
+| bpf, f_hi (Hz) | 187.5 | 228.7 | 231.3 | 227.5 | 188.7 | 165 to 245 |
+| cmp, hysteresis (mV) | 6.10 | 7.09 | 5.86 | 6.08 | 7.10 | 5 to 9 |
+| cmp, dynamic trip (mV) | 6.33 | 5.41 | 6.18 | 5.38 | 6.35 | at most 1.5 (missed) |
+| gain_in, gain (V/V) | 4.976 | 4.984 | 4.985 | 4.984 | 4.976 | |
+| amp, gain hi / lo (V/V) | stops | 38.95 / 9.72 | stops | stops | 38.27 / 9.58 | |
+| amp, THD hi / lo at 400 mV (%) | stops | 0.94 / 0.89 | stops | stops | 0.86 / 0.77 | |
+| amp, AOUT mean shift hi / lo (mV) | stops | -109.9 / -108.2 | stops | stops | -111.5 / -109.0 | 5 |
+
+The amp bench stops in its power-up at both 0 C crossings at 3.3 V, and its low-range operating
+point is not found at ss 0 C with bcs passives (doc/failures.md); these and the comparator's
+dynamic trip are on the pending list.
 
 ## Set-up and use
 
@@ -98,11 +122,9 @@ line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fail
 pending list, signoff/pending, which `make check` prints at its end. CI (`.ci/run`) installs what it
 uses, runs `make check`, and prints its wall time and the CPU of its simulations.
 
-The run that gave the table above took 2705 s on 8 cores, with 296.7 core-minutes of simulation; a
-second run on a clean clone of the commit with the final pending list (idd taken as above) ended
-with SIGNOFF OPEN for andelo and SIGNOFF PASS for bpf_core, exit 0, in 2405 s and 257.0
-core-minutes. That is over the 200 core-minute limit that lets a 2-core machine finish within 100
-minutes, and it is on the pending list.
+The run that gave the table above took 2899 s on 8 cores, with 279.4 core-minutes of simulation.
+That is over the 200 core-minute limit that lets a 2-core machine finish within 100 minutes, and it
+is on the pending list.
 
 The block benches benches/unit.sp, gain_in.sp and amp.sp hold their own typical models and run by
 hand from benches/:
@@ -157,7 +179,9 @@ the false crossings that Rice's formula expects from that spectrum. mc takes eac
 own settled state: the .ac gain and the beat's peak factor give the beat gain, a DC sweep of VTH
 gives the comparator's trip, and one 0.5 s transient confirms detection at 1.1 times the threshold
 and none at 0.9 times. The stab bench breaks each load and servo loop at a gate and injects a
-voltage (Middlebrook); the amplifier's operating point for it is the end of a 150 ms transient.
+voltage (Middlebrook), in the whole channel, from one converged operating point a range. The
+small-signal decks leave out the chain transients' 0.2 pF shunts, and their settling power-up
+ramps the supply over 5 ms.
 
 ## Files
 
@@ -169,6 +193,7 @@ voltage (Middlebrook); the amplifier's operating point for it is the end of a 15
 | layout/ | the Magic script of the filter core, and the script of its picture |
 | benches/ | ngspice decks: the block benches and the chain benches of the rows |
 | andelo/ | Python: measurements and the command benches noise, tbn, mc and stab |
+| tools/crossings.py | the block benches at the crossings outside the locked corners (`make crossings`) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, their inputs (tests/cases) and the planted faults (tests/faults) |
 | doc/ | the unit, the design failures, the design review and the layout picture |

@@ -281,6 +281,16 @@ for some mismatch samples. It now ramps the supply over 5 ms instead of 100 us; 
 through, AOUT's settled state moves by less than 0.01 mV, and the noise figure at tt is unchanged.
 The chain transients keep the 100 us ramp of the specification's benches.
 
+### Block benches at the crossings
+`make crossings` runs each block bench at the five crossings outside the locked corners (schematic,
+the filter core too). The comparator's trip for a 1 ms excursion lies 5.4 to 6.4 mV above its slow
+trip at every crossing, as at the corners (F10). At mos_ff and 70 C, with 2.7 V and with 3.3 V and
+wcs passives, the amp bench's 400 mV sine moves AOUT's mean by -108 to -112 mV in both ranges, and
+the amplifier's own THD is 0.77 to 0.94%. The amp bench stops in its power-up with 'timestep too
+small' at ss 0 C 3.3 V (0.258 ms, high range) and at ff 0 C 3.3 V, and its low-range operating point
+is not found at ss 0 C 2.7 V with bcs passives. None of these is mended; the causes were not looked
+into.
+
 ### Mismatch samples without an operating point
 After a 200 ms power-up, AOUT was still 9 to 28 mV off VREF and the servos were moving, and Newton
 failed in some samples. The power-up before each operating point is now 400 ms, as in the noise
