@@ -122,9 +122,10 @@ line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fail
 pending list, signoff/pending, which `make check` prints at its end. CI (`.ci/run`) installs what it
 uses, runs `make check`, and prints its wall time and the CPU of its simulations.
 
-The run that gave the table above took 2899 s on 8 cores, with 279.4 core-minutes of simulation.
-That is over the 200 core-minute limit that lets a 2-core machine finish within 100 minutes, and it
-is on the pending list.
+The run that gave the table above ended with SIGNOFF OPEN for andelo (every failure on the pending
+list) and SIGNOFF PASS for bpf_core, exit 0, in 2569 s on 8 cores with 275.2 core-minutes of
+simulation. That is over the 200 core-minute limit that lets a 2-core machine finish within 100
+minutes, and it is on the pending list.
 
 The block benches benches/unit.sp, gain_in.sp and amp.sp hold their own typical models and run by
 hand from benches/:
