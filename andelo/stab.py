@@ -110,6 +110,19 @@ def worst(margins):
     return name, margins[name]
 
 
+def channel_deck(title, range_level, nodesets, control, cells=()):
+    """The unshunted channel at the threshold, electrode quiet, from `nodesets`, running `control`."""
+    return corner_deck(f"""* stab: {title}
+.param range_level={range_level}
+.include {BENCHES / 'threshold.spice'}
+Vsig ESIG VREF 0
+{nodesets}
+{SMALL_SIGNAL}
+.control
+{control}
+.endc""", cells=cells, chain=CHAIN_UNSHUNTED)
+
+
 def operating_point(folder, range_level):
     """Nodesets of the channel's DC state, from a settled power-up.
 
@@ -118,18 +131,10 @@ def operating_point(folder, range_level):
     """
     nodesets = settled_nodesets(folder, range_level)
     name = f"operating_{range_level}"
-    log = run(name, corner_deck(f"""* stab: operating point, range level {range_level}
-.param range_level={range_level}
-.include {BENCHES / 'threshold.spice'}
-Vsig ESIG VREF 0
-{nodesets}
-{SMALL_SIGNAL}
-.control
-op
+    log = run(name, channel_deck(f"operating point, range level {range_level}", range_level, nodesets, f"""op
 let rest = v(aout) - v(vref)
 echo aout_rest = $&rest
-wrnodev {name}.txt
-.endc""", chain=CHAIN_UNSHUNTED), folder)
+wrnodev {name}.txt"""), folder)
     check_state(log)
     lines = (folder / f"{name}.txt").read_text().splitlines()
     return "\n".join(".nodeset" + line[3:] for line in lines if line.startswith(".ic "))
@@ -138,17 +143,9 @@ wrnodev {name}.txt
 def deck(loop, range_level, netlist_file, nodesets):
     """A deck for one loop: the channel with one block broken, at the corner, from the channel's operating point."""
     _, _, _, node, seen, block = LOOPS[loop]
-    return corner_deck(f"""* stab: {loop} loop, range level {range_level}
-.param range_level={range_level}
-.include {BENCHES / 'threshold.spice'}
-Vsig ESIG VREF 0
-{nodesets}
-{SMALL_SIGNAL}
-.control
-ac dec 40 0.01 1meg
+    return channel_deck(f"{loop} loop, range level {range_level}", range_level, nodesets, f"""ac dec 40 0.01 1meg
 let loop = -v({seen})/v({block}.{node.lower()}_loop)
-wrdata loop.txt real(loop) imag(loop)
-.endc""", cells=[netlist_file], chain=CHAIN_UNSHUNTED)
+wrdata loop.txt real(loop) imag(loop)""", cells=[netlist_file])
 
 
 def check_state(log):
