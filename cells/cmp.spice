@@ -25,26 +25,29 @@ XNX2 NX1 D VSS VSS sg13_hv_nmos w=10u l=10u
 XNX3 X D NX2 VSS sg13_hv_nmos w=10u l=10u
 XNX4 NX2 D VSS VSS sg13_hv_nmos w=10u l=10u
 
-* hysteresis: about 1.5 nA steered into the diode arm while DET is high, so release sits below VTH
-* While DET is low the current is steered to VSS, so the arm switch never has a floating source.
-XHS HYS IREF VDD VDD sg13_hv_pmos w=1.5u l=100u
-XHW D FIRST HYS HYS sg13_hv_pmos w=1u l=2u
-XHD VSS DET HYS HYS sg13_hv_pmos w=1u l=2u
+* X clamps to D
+XCU X X D VSS sg13_hv_nmos w=10u l=0.5u
+XCL D D X VSS sg13_hv_nmos w=10u l=0.5u
+XPX X VSS cparasitic c=10f
 
-* first stage output: 96 fF slows the regenerative edge of the hysteresis loop to a few us, so the
-* transient can follow it (ngspice stalled at each DET edge without it)
-XCX X VSS cap_cmim w=8u l=8u
+* hysteresis: about 2 nA steered into the diode arm once Y is above VTH
+XHS HYS IREF VDD VDD sg13_hv_pmos w=1.5u l=90u
+XHW D VTH HYS HYS sg13_hv_pmos w=1u l=2u
+XHD VSS Y HYS HYS sg13_hv_pmos w=1u l=2u
 
-* second stage: twice the mirror's W/L against twice its current, for no systematic offset
-XS2 Y X VSS VSS sg13_hv_nmos w=10u l=5u
-XL2 Y IREF VDD VDD sg13_hv_pmos w=2u l=10u
+* second stage, 2.5 nA: half the mirror's W/L against half its current, for no systematic offset.
+* XYS sinks 0.25 nA, so XL2 keeps a current and some drain voltage while Y is high. With XL2 at
+* zero current the transient stopped at the release edge ('timestep too small', NaN solutions).
+XS2 Y X VSS VSS sg13_hv_nmos w=1u l=2u
+XL2 Y IREF VDD VDD sg13_hv_pmos w=1u l=20u
+XYS Y D VSS VSS sg13_hv_nmos w=1u l=20u
+XPY Y VSS cparasitic c=10f
 
 * output inverters; long channels keep the crowbar current of slow edges small
 XI1N FIRST Y VSS VSS sg13_hv_nmos w=0.45u l=4u
 XI1P FIRST Y VDD VDD sg13_hv_pmos w=0.45u l=2u
 XI2N DET FIRST VSS VSS sg13_hv_nmos w=1u l=0.5u
 XI2P DET FIRST VDD VDD sg13_hv_pmos w=2u l=0.5u
-XPY Y VSS cparasitic c=10f
 XPF FIRST VSS cparasitic c=10f
 
 * range inverter
