@@ -26,6 +26,12 @@ VSLOW IN TRI PWL(0 0 15m 0 18m {dth-6m} 138m {dth+6m} 143m {dth+6m} 323m {dth-12
 set num_threads=1
 save in vref vth vdd det i(vdd)
 tran 20u 326m 0 100u uic
+set failed = 0
+let finish = time[length(time)-1]
+if finish < 325.9m
+  echo "cmp: the slow-ramp transient stopped at $&finish s"
+  set failed = 1
+end
 let half = v(vdd)[0]/2
 let over = v(in) - v(vth)
 meas tran t_trip when v(det)=half rise=1 from=15m
@@ -35,15 +41,19 @@ meas tran v_release find over at=t_release
 let trip_mv = v_trip*1e3
 let release_mv = v_release*1e3
 let hysteresis_mv = trip_mv - release_mv
-echo "trip_mv = $&trip_mv"
-echo "release_mv = $&release_mv"
-echo "hysteresis_mv = $&hysteresis_mv"
+if $failed = 0
+  echo "trip_mv = $&trip_mv"
+  echo "release_mv = $&release_mv"
+  echo "hysteresis_mv = $&hysteresis_mv"
+end
 meas tran idd_low avg i(vdd) from=12m to=15m
 meas tran idd_high avg i(vdd) from=139m to=142m
 let idd_low_na = -idd_low*1e9
 let idd_high_na = -idd_high*1e9
-echo "idd_low_na = $&idd_low_na"
-echo "idd_high_na = $&idd_high_na"
+if $failed = 0
+  echo "idd_low_na = $&idd_low_na"
+  echo "idd_high_na = $&idd_high_na"
+end
 
 * bisection on the triangle's peak, between the slow trip and 8 mV above it
 let dth = mean(v(vth) - v(vref))
@@ -61,6 +71,11 @@ repeat 10
   reset
   save det
   tran 20u 12m 0 20u uic
+  let finish = time[length(time)-1]
+  if finish < 11.9m
+    echo "cmp: a bisection transient stopped at $&finish s"
+    set failed = 1
+  end
   meas tran det_max max v(det) from=4m to=12m
   if det_max > $half
     set upper = "$middle"
@@ -70,7 +85,10 @@ repeat 10
 end
 let dyn_trip_mv = ($upper - $dth)*1e3
 let dyn_error_mv = abs(dyn_trip_mv - $trip_mv)
-echo "dyn_trip_mv = $&dyn_trip_mv"
-echo "dyn_error_mv = $&dyn_error_mv"
+* a stopped transient leaves the last measure's value behind, so no figure is printed after one
+if $failed = 0
+  echo "dyn_trip_mv = $&dyn_trip_mv"
+  echo "dyn_error_mv = $&dyn_error_mv"
+end
 .endc
 .end
