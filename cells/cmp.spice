@@ -25,19 +25,18 @@ XNX2 NX1 D VSS VSS sg13_hv_nmos w=10u l=10u
 XNX3 X D NX2 VSS sg13_hv_nmos w=10u l=10u
 XNX4 NX2 D VSS VSS sg13_hv_nmos w=10u l=10u
 
-* X clamps to D
+* X clamps to D: a short excursion over VTH then moves X by 0.45 V from rest, not 1.9 V
 XCU X X D VSS sg13_hv_nmos w=10u l=0.5u
 XCL D D X VSS sg13_hv_nmos w=10u l=0.5u
 XPX X VSS cparasitic c=10f
 
-* hysteresis: about 2 nA steered into the diode arm once Y is above VTH
+* hysteresis: under 2 nA steered into the diode arm once Y is above VTH
 XHS HYS IREF VDD VDD sg13_hv_pmos w=1.5u l=90u
 XHW D VTH HYS HYS sg13_hv_pmos w=1u l=2u
 XHD VSS Y HYS HYS sg13_hv_pmos w=1u l=2u
 
 * second stage, 2.5 nA: half the mirror's W/L against half its current, for no systematic offset.
-* XYS sinks 0.25 nA, so XL2 keeps a current and some drain voltage while Y is high. With XL2 at
-* zero current the transient stopped at the release edge ('timestep too small', NaN solutions).
+* XYS sinks 0.25 nA, so XL2 never sits at zero current while Y is high.
 XS2 Y X VSS VSS sg13_hv_nmos w=1u l=2u
 XL2 Y IREF VDD VDD sg13_hv_pmos w=1u l=20u
 XYS Y D VSS VSS sg13_hv_nmos w=1u l=20u
