@@ -134,14 +134,25 @@ none. gshunt leaves 10 fS there instead, so the stepping can finish. More would 
 saturates servo B, whose nodes run on about 20 pA."""
 
 
-SMALL_SIGNAL = ".options reltol=1e-4 rshunt=1e14 gshunt=1e-14 itl1=1000 srcsteps=0"
-"""Options of the .ac, .noise and loop-gain decks, which run on CHAIN_UNSHUNTED: LINEAR with the
-chain's reltol and without source stepping.
+SMALL_SIGNAL = ".options rshunt=1e14 gshunt=1e-14 itl1=1000 srcsteps=0 pivrel=1e-2"
+"""Options of the .ac, .noise and loop-gain decks, which run on CHAIN_UNSHUNTED: LINEAR without
+source stepping, at the default reltol of 1e-3, with a pivot at least 1% of its column's largest entry.
 
 With the chain transients' 0.2 pF node shunts in the deck, Newton does not converge from the
 settled nodesets at ss_cold, and ngspice falls back to a transient operating point in a dead state
 (chain gain 32 V/V); the same deck without them converges directly. Source stepping never found an
-operating point that Newton and gmin stepping had missed, and a failed one costs minutes."""
+operating point that Newton and gmin stepping had missed, and a failed one costs minutes.
+
+The matrix spans 10 fS (the node shunts) to mS, and with Sparse's default relative pivot threshold
+of 1e-3 its LU lost enough digits that Newton cycled on the filter's LP node, about 7 mV from one
+iteration to the next, at ff_hot in the high range. It did so from the settled nodesets, and even
+from a state held for 100 s more, and whether it did changed with tiny changes of the start or of
+the netlist (dropping servo B's leakage balance XSBX let it converge). With pivrel=1e-2 Newton
+converges in 24 iterations from the settled nodesets. The chain's reltol of 1e-4 is out of reach
+there, because servo B's mirror diode node SBD, at 0.104 V on about 20 pA, still moves 17 uV an
+iteration, against a tolerance of 11 uV. The tolerance only ends the iterations: the analyses are
+linear, and the state is checked against the channel's (chain gain, AOUT rest) before any figure.
+KLU would also do, but it breaks .noise."""
 
 
 def steady_sources(range_level):
