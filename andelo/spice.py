@@ -144,15 +144,18 @@ settled nodesets at ss_cold, and ngspice falls back to a transient operating poi
 operating point that Newton and gmin stepping had missed, and a failed one costs minutes.
 
 The matrix spans 10 fS (the node shunts) to mS, and with Sparse's default relative pivot threshold
-of 1e-3 its LU lost enough digits that Newton cycled on the filter's LP node, about 7 mV from one
-iteration to the next, at ff_hot in the high range. It did so from the settled nodesets, and even
-from a state held for 100 s more, and whether it did changed with tiny changes of the start or of
-the netlist (dropping servo B's leakage balance XSBX let it converge). With pivrel=1e-2 Newton
-converges in 24 iterations from the settled nodesets. The chain's reltol of 1e-4 is out of reach
-there, because servo B's mirror diode node SBD, at 0.104 V on about 20 pA, still moves 17 uV an
-iteration, against a tolerance of 11 uV. The tolerance only ends the iterations: the analyses are
-linear, and the state is checked against the channel's (chain gain, AOUT rest) before any figure.
-KLU would also do, but it breaks .noise."""
+of 1e-3 Newton found no operating point at ff_hot in the high range, even at reltol 1e-3, from the
+settled nodesets or from a state held for 100 s more. From the held state it cycled on the filter's
+LP node, about 7 mV from one iteration to the next. Whether it converged changed with tiny changes
+of the start or of the netlist (without servo B's leakage balance XSBX it did), which points at the
+LU's accuracy, and with pivrel=1e-2 Newton converges in 24 iterations from the settled nodesets.
+
+The chain's reltol of 1e-4 is out of reach at the hot corners: from one iteration to the next,
+servo B's mirror diode node SBD (0.104 V on about 20 pA) still moves 17 uV at ff_hot in the high
+range, against a tolerance of 11 uV, and LP moves 1.35 mV at ss_hot in the low range, against
+0.14 mV. With 1e-3 both converge in 24 to 27 iterations. The tolerance only ends the iterations:
+the analyses are linear, and the state is checked against the channel's (chain gain, AOUT rest)
+before any figure is printed. KLU would also do, but it breaks .noise."""
 
 
 def steady_sources(range_level):
