@@ -124,14 +124,14 @@ wrnodev settled.txt
     return "\n".join(sets)
 
 
-LINEAR = ".options rshunt=1e14 gshunt=1e-14 itl1=1000"
+LINEAR = ".options rshunt=1e14 gshunt=1e-14 itl1=1000 pivrel=1e-2"
 """For the operating point from nodesets: 10 fS from every node to ground holds the inner nodes of
 switched-off units, and the first Newton iterations may take long steps.
 
 At ff_hot Newton does not converge from the settled nodesets, and gmin stepping reaches the
 default gmin and then fails on its last step, which takes the diagonal conductance from 1 pS to
 none. gshunt leaves 10 fS there instead, so the stepping can finish. More would not do: 1 pS a node
-saturates servo B, whose nodes run on about 20 pA."""
+saturates servo B, whose nodes run on about 20 pA. The pivot threshold is that of SMALL_SIGNAL below."""
 
 
 SMALL_SIGNAL = ".options rshunt=1e14 gshunt=1e-14 itl1=1000 srcsteps=0 pivrel=1e-2"
