@@ -33,8 +33,8 @@ still fails; each open case is also on the pending list (signoff/pending).
      - High
      - Servo B is a plain weak-inversion pair integrator with every device sized by Pelgrom; the
        comparator is budgeted on every device too.
-     - Row thr_spread (bench mc), which prints each sample's AOUT rest and comparator offset.
-       Open: the mismatch transient stops in most samples, so the row is not measured yet.
+     - Row thr_spread (bench mc), which prints each sample's AOUT rest and comparator offset:
+       9.5 uV sigma over the 25 of 30 samples that printed. Open: 7 samples give no figure.
    * - R3
      - The servos start from 0 V and two cascaded high-passes settle in 210 to 290 ms; the first
        beat meets a residual near the threshold.
@@ -99,7 +99,7 @@ still fails; each open case is also on the pending list (signoff/pending).
      - High
      - Range switch in stage A, stage A of narrow units on the 1x line, stage B fixed 8:1 of wide
        units; the wide unit re-sized for wells on the sources.
-     - benches/unit.sp in the load orientation (doc/unit.md); rows thd_hi and thd_lo at every
+     - benches/unit.sp in the load orientation (The ota_k unit); rows thd_hi and thd_lo at every
        corner (README).
    * - F3
      - AOUT noise bought with stage A's current: 2.9 to 3.3 mVrms against 2.3, and 1.43 uA.
@@ -114,25 +114,31 @@ still fails; each open case is also on the pending list (signoff/pending).
        the node ngspice names is only the first it checks. At power-up the cause is trapezoidal
        ringing on the PSP and cap_cmim internal nodes (backward Euler runs the power-up at 1 fF);
        at the comparator's first release the regenerative step falls within one 0.5 ms step with
-       either integration. Two other hysteresis circuits were tried and dropped. Trapezoidal
-       integration gets the chain through most edges with the 0.2 pF shunt.
-     - Open, on the pending list (convergence): the chain decks keep 0.2 pF (doc/failures.md).
+       either integration. Three other hysteresis circuits and a latch were tried and dropped. The
+       comparator's X is clamped to D and XL2 always carries current, and the chain decks set
+       chgtol to 0.1 fC so that the step shrinks ahead of an edge; trapezoidal integration then
+       gets the chain through most edges with the 0.2 pF shunt.
+     - Open, on the pending list (convergence): the chain decks keep 0.2 pF, and some chain
+       transients still stop at an edge (Design failures, Transient stalls at the comparator's
+       edges).
    * - F5
      - The plain-pair servos slew on large signals and at power-up: AOUT's mean at -48 mV in
        thd_hi at ff_hot, +41 mV overshoot at 170 ms in start-up at ss_cold.
      - Medium
      - Less charge on S at power-up (one injection unit a servo), stage A's distortion removed.
-     - Row startup (bench startup, both ranges): 345 ms at ss_cold, open; a start-up boost met it
-       at every corner but stalled the chain and was left out. Open: benches/amp.sp still shows
+     - Row startup (bench startup, both ranges): 345 ms at ss_cold, open; a start-up boost, and
+       later a power-up hold of SA, SB, OA and AOUT, met it at every corner but stalled the chain
+       and were left out. Open: benches/amp.sp still shows
        AOUT's mean moving -27 mV (hi) and -31 mV (lo) during its 400 mV THD run at tt, against
-       5 mV; the cause is servo B's AOUT-side device losing headroom (doc/failures.md).
+       5 mV; the cause is servo B's AOUT-side device losing headroom (Design failures).
    * - F6
      - The noisy detection row met on one seed at about 2.3 sigma.
      - Medium
      - tbn prints the false crossings that Rice's formula expects from the AOUT spectrum; eight
        seeds are a make target outside CI (`make tbn-seeds`).
-     - tbn's expected_false figure, tested on spectra with known answers. Open: the eight-seed
-       run has not been made on the revised amplifier.
+     - tbn's expected_false figure, tested on spectra with known answers. `make tbn-seeds` at tt:
+       seven of eight seeds give exactly 6 pulses with 0.0004 false crossings expected a run;
+       seed 4 stops in its power-up (F4).
    * - F7
      - Benches that disagreed with the chain: the filter biased by ideal sinks, servo tails of 25
        to 32 pA instead of 20 pA.
@@ -148,8 +154,8 @@ still fails; each open case is also on the pending list (signoff/pending).
      - noise, tbn and mc refuse a state whose 120 Hz gain in the high range is outside 100 to 400
        V/V; the operating point keeps 10 fS a node so that gmin stepping finishes at ff_hot.
      - Tests of the check on a recorded dead state (tests/cases); rows noise and aout_noise at
-       every corner, the small-signal decks without the transient shunt (doc/failures.md); stab
-       refuses a fallback state too.
+       every corner, the small-signal decks without the transient shunt and with a pivot threshold
+       of 1e-2 (Design failures); stab refuses a fallback state too.
    * - F9
      - units.spice defined several times, the unit bench never in the load orientation, CI near
        200 minutes on 2 cores.
@@ -162,10 +168,11 @@ still fails; each open case is also on the pending list (signoff/pending).
      - The comparator too slow for a 200 uV beat: its trip for a 1 ms excursion lies 5.9 mV above
        its slow-ramp trip.
      - High
-     - A partial diode load and no cap on X gave 0.9 to 1.0 mV at every corner at block level,
-       but that comparator stalled the chain transients (F4) and was set aside.
-     - Rows cmp_dynamic_trip (bench cmp), det_hi_smallest_pulses and det_hi_smallest_latency
-       (bench tb200_hi). Open.
+     - X clamped to D by two diodes, no cap on X, the second stage on 2.5 nA, the hysteresis
+       current steered into the first stage's diode arm by a pair on Y and VTH.
+     - Row cmp_dynamic_trip (bench cmp): 0.56 to 1.13 mV at the four corners (schematic). Rows
+       det_hi_smallest_pulses and det_hi_smallest_latency (bench tb200_hi); where the transient
+       stops they stay on the pending list.
    * - G1
      - A linear servo B refers its mirror mismatch through I/gm: about 42 uV input-referred sigma.
      - High
@@ -185,4 +192,5 @@ still fails; each open case is also on the pending list (signoff/pending).
      - Medium
      - mc from each sample's settled state: .op, .ac, a DC sweep of VTH, one 0.5 s confirming
        transient.
-     - Rows thr_spread and mc_confirm; .ci/run prints the CPU.
+     - Rows thr_spread and mc_confirm; .ci/run prints the CPU (150.9 core-minutes for the whole
+       sign-off on commit 663847a).

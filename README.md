@@ -3,7 +3,7 @@
 Andelo is the sense channel of an implantable rhythm-management chip on IHP SG13G2 (sg13_hv MOS,
 cap_cmim, rhigh). It takes the electrode signal between ELECP and ELECN and puts out one logic
 pulse on DET per heartbeat, with a gain of 200 V/V (RANGE high, events from 200 uV) or 50 V/V
-(RANGE low, events up to 8 mV), from 2.7 to 3.3 V and 0 to 70 C, on 0.86 uA (high range) or 0.99 uA (low range) at tt.
+(RANGE low, events up to 8 mV), from 2.7 to 3.3 V and 0 to 70 C, on 0.86 uA (high range) or 0.98 uA (low range) at tt.
 
 ```
           rhigh       gain_in            bpf (Gm-C biquad)           amp                          cmp
@@ -19,12 +19,12 @@ Every transconductor is one unit, `ota_k`, a Krummenacher OTA with a symmetric d
 devices from source to source, gated by the two inputs). It comes in two sizings: narrow (weak
 inversion, for gain_in, the filter and stage A) and wide (moderate inversion, for stage B, whose
 output swings 400 mV). Gains are ratios of unit counts. The unit and its figures are described in
-[doc/unit.md](doc/unit.md). The filter core (the biquad's four units and their tail diode) is drawn,
+[The ota_k unit](doc/unit.md). The filter core (the biquad's four units and their tail diode) is drawn,
 and every chain bench simulates its extracted netlist.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone (`signoff run signoff/andelo.toml`,
+The figures come from one run of `.ci/run` on a clean clone (`signoff run signoff/andelo.toml`, commit 663847a,
 2026-12-23). In every bench the filter core is its extracted layout and the other blocks are
 schematic netlists. "stops" means that ngspice stopped that run with 'timestep too small'; "no op"
 means that the operating point of a small-signal bench was not found and the bench gave no figure
@@ -33,43 +33,45 @@ row gates nothing.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| gain_hi, midband gain at 120 Hz, high range (V/V) | 170 to 230 | 203.5 | 196.4 | 194.4 | 203.3 | met |
-| gain_lo, midband gain at 120 Hz, low range (V/V) | 42.5 to 57.5 | 50.83 | 49.35 | 48.95 | 50.44 | met |
+| gain_hi, midband gain at 120 Hz, high range (V/V) | 170 to 230 | 204.4 | 197.3 | 195.3 | 204.3 | met |
+| gain_lo, midband gain at 120 Hz, low range (V/V) | 42.5 to 57.5 | 51.05 | 49.58 | 49.18 | 50.67 | met |
 | f_lo, filter lower corner (Hz), extracted core | 55 to 85 | 72.5 | 65.3 | 64.8 | 81.2 | met |
 | f_hi, filter upper corner (Hz), extracted core | 165 to 245 | 205.7 | 186.1 | 184.8 | 229.2 | met |
-| thd_hi, 2 mV peak, high range (%) | at most 1 | 0.51 | 0.84 | 0.28 | 0.53 | met |
-| thd_lo, 8 mV peak, low range (%) | at most 1 | 0.43 | 0.79 | 0.32 | 0.63 | met |
-| thd stretch, both ranges (%) | at most 0.3 | 0.51, 0.43 | 0.84, 0.79 | 0.28, 0.32 | 0.53, 0.63 | missed (stretch) |
-| noise, input-referred 70 to 200 Hz (uVrms) | at most 20 | 7.40 | 7.00 | 7.96 | no op | pending |
-| aout_noise, AOUT 0.1 Hz to 10 kHz (mVrms, project) | at most 2.3 | 1.75 | 1.60 | 1.81 | no op | pending |
-| det_hi_pulses, six 300 uV beats | 6 | stops | stops | 6 | 6 | pending |
-| det_hi_latency (ms) | at most 8 | stops | stops | 4.02 | 3.97 | pending |
-| det_hi_quarter, six 75 uV beats | 0 | 0 | 0 | 0 | 0 | met |
-| det_lo_pulses, six 1.2 mV beats | 6 | stops | 6 | 6 | stops | pending |
-| det_lo_latency (ms) | at most 8 | stops | 3.77 | 3.82 | stops | pending |
-| det_lo_quarter, six 300 uV beats | 0 | 0 | 0 | 0 | 0 | met |
-| det_lo_largest, six 8 mV beats (project) | 6 | 6 | 6 | 6 | 6 | met |
-| det_hi_smallest_pulses, six 200 uV beats (project) | 6 | 0 | 1 | 0 | 0 | pending |
-| det_hi_smallest_latency (ms, project) | at most 8 | 250 | 250 | 250 | 250 | pending |
+| thd_hi, 2 mV peak, high range (%) | at most 1 | 0.50 | 0.85 | 0.24 | 0.52 | met |
+| thd_lo, 8 mV peak, low range (%) | at most 1 | 0.41 | 0.78 | 0.27 | 0.63 | met |
+| thd stretch, both ranges (%) | at most 0.3 | 0.50, 0.41 | 0.85, 0.78 | 0.24, 0.27 | 0.52, 0.63 | missed (stretch) |
+| noise, input-referred 70 to 200 Hz (uVrms) | at most 20 | 7.40 | 7.00 | 7.96 | 8.03 | met |
+| aout_noise, AOUT 0.1 Hz to 10 kHz (mVrms, project) | at most 2.3 | 1.75 | 1.60 | 1.81 | 1.96 | met |
+| det_hi_pulses, six 300 uV beats | 6 | 6 | 6 | stops | 6 | pending |
+| det_hi_latency (ms) | at most 8 | 2.99 | 3.16 | stops | 2.80 | pending |
+| det_hi_quarter, six 75 uV beats | 0 | 0 | 0 | stops | 0 | pending |
+| det_lo_pulses, six 1.2 mV beats | 6 | 6 | stops | stops | 6 | pending |
+| det_lo_latency (ms) | at most 8 | 2.84 | stops | stops | 2.57 | pending |
+| det_lo_quarter, six 300 uV beats | 0 | 0 | stops | 0 | 0 | pending |
+| det_lo_largest, six 8 mV beats (project) | 6 | 6 | stops | 6 | 6 | pending |
+| det_hi_smallest_pulses, six 200 uV beats (project) | 6 | 6 | stops | stops | 6 | pending |
+| det_hi_smallest_latency (ms, project) | at most 8 | 3.84 | stops | stops | 3.61 | pending |
 | det_noisy_pulses, with noise, tt | 6 | 6 | | | | met |
-| det_noisy_latency, with noise, tt (ms) | at most 8 | 4.16 | | | | met |
-| thr_spread, threshold sigma, 30 samples (uV) | at most 20 | 8 samples stop | | | | pending |
-| mc_confirm, 1.1 and 0.9 times the threshold (project) | 1 | 0 (8 samples stop) | | | | pending |
-| idd_hi, quiet supply current, tt (uA) | at most 2 (stretch 1) | 0.862 | | | | met, stretch met |
-| idd_lo, quiet supply current, tt (uA) | at most 2 (stretch 1) | 0.987 | | | | met, stretch met |
-| stability, smallest phase margin (deg) | at least 60 | 76.3 | 77.3 | no op | no op | pending |
+| det_noisy_latency, with noise, tt (ms) | at most 8 | 2.94 | | | | met |
+| thr_spread, threshold sigma, 30 samples (uV) | at most 20 | 9.5 over the 25 samples that printed; 7 give no figure | | | | pending |
+| mc_confirm, 1.1 and 0.9 times the threshold (project) | 1 | 1 in each of the 25; 7 give no figure | | | | pending |
+| idd_hi, quiet supply current, tt (uA) | at most 2 (stretch 1) | 0.858 | | | | met, stretch met |
+| idd_lo, quiet supply current, tt (uA) | at most 2 (stretch 1) | 0.980 | | | | met, stretch met |
+| stability, smallest phase margin (deg) | at least 60 | 76.3 | 77.3 | no op (lo) | 75.0 | pending |
 | startup, AOUT within 2 mV of rest (ms) | at most 300 | 298 | 345 | 291 | 243 | pending |
 | model_gain (dB) | at most 0.5 | no bench | | | | pending |
-| cmp_dynamic_trip, 1 ms excursion against slow trip (mV, project) | at most 1.5 | 5.87 | 5.58 | 5.53 | 6.13 | pending |
-| cmp_hysteresis, trip minus release (mV, project) | 5 to 9 | 6.47 | 6.12 | 7.40 | 7.06 | met |
+| cmp_dynamic_trip, 1 ms excursion against slow trip (mV, project) | at most 1.5 | 0.91 | 1.13 | 0.88 | 0.56 | met |
+| cmp_hysteresis, trip minus release (mV, project) | 5 to 9 | 6.37 | 6.02 | 7.44 | 6.93 | met |
 | bias_ratio, worst output against its share of IBIAS (%, project) | at most 5 | 1.61 | 1.09 | 1.49 | 3.14 | met |
 | bias_current, bias tree with IBIAS (nA, project) | at most 60 | 31.3 | 28.5 | 35.8 | 35.8 | met |
 
-tbn at tt injects 1.74 mVrms at the threshold, and Rice's formula expects 0.0003 false crossings in
-its run. The stab bench's loops have 76 to 91 degrees at tt and ss_cold, the smallest being stage
-A's load loop in the low range. In mc, each sample that ran gave confirm = 0: the confirming beat
-at 1.1 times the threshold peaks above the comparator's slow trip but below its trip for a 1 ms
-excursion (cmp_dynamic_trip).
+tbn at tt injects 1.74 mVrms at the threshold, and Rice's formula expects 0.0004 false crossings in
+its run. `make tbn-seeds` (outside CI, schematic with the extracted core, commit 663847a) gave exactly
+6 pulses for seeds 1 to 3 and 5 to 8, with latencies of 2.82 to 3.17 ms; seed 4's transient stopped
+in its power-up at 4.4 ms. The stab bench's loops have 75 to 91 degrees where it ran, the smallest
+being stage A's load loop in the low range. In mc, the 25 samples that printed a threshold have a
+mean of 157 uV and a sigma of 9.5 uV input-referred, so 3 sigma is 28.6 uV against the plan's
+60 uV, and each confirmed its 1.1 times beat and ignored its 0.9 times beat.
 
 ## Crossings
 
@@ -92,7 +94,7 @@ opposite corner. Figures from one run of `python3 tools/crossings.py`, 2026-12-2
 | amp, AOUT mean shift hi / lo (mV) | stops | -109.9 / -108.2 | stops | stops | -111.5 / -109.0 | 5 |
 
 The amp bench stops in its power-up at both 0 C crossings at 3.3 V, and its low-range operating
-point is not found at ss 0 C with bcs passives (doc/failures.md); these and the comparator's
+point is not found at ss 0 C with bcs passives (Design failures); these and the comparator's
 dynamic trip are on the pending list.
 
 ## Set-up and use
@@ -123,9 +125,9 @@ pending list, signoff/pending, which `make check` prints at its end. CI (`.ci/ru
 uses, runs `make check`, and prints its wall time and the CPU of its simulations.
 
 The run that gave the table above ended with SIGNOFF OPEN for andelo (every failure on the pending
-list) and SIGNOFF PASS for bpf_core, exit 0, in 2569 s on 8 cores with 275.2 core-minutes of
-simulation. That is over the 200 core-minute limit that lets a 2-core machine finish within 100
-minutes, and it is on the pending list.
+list) and SIGNOFF PASS for bpf_core, exit 0, in 1652 s on 8 cores with 150.9 core-minutes of
+simulation, under the 200 core-minute limit that lets a 2-core machine finish within 100 minutes.
+The runs that stopped early cost less than they would have run to their end.
 
 The block benches benches/unit.sp, gain_in.sp and amp.sp hold their own typical models and run by
 hand from benches/:
@@ -166,9 +168,10 @@ extracted wiring capacitance.
 ## How the benches work
 
 The chain benches feed the electrode through the locked source resistance and start every
-transient from a 100 us supply ramp. They run with 0.2 pF from every node to ground and trapezoidal
-integration, since with a wire's 1 fF the transients stall at power-up and at the comparator's
-edges (doc/failures.md); this is on the pending list. The gain and THD decks park the threshold
+transient from a 100 us supply ramp. They run with 0.2 pF from every node to ground, trapezoidal
+integration and a charge tolerance of 0.1 fC, since with a wire's 1 fF the transients stall at
+power-up and at the comparator's edges, and even with 0.2 pF some still stop (Design failures);
+this is on the pending list. The gain and THD decks park the threshold
 1.0 V above VREF so that the comparator loads AOUT without toggling.
 
 ngspice finds no DC operating point for the whole channel from scratch, so the small-signal benches

@@ -59,7 +59,7 @@ Wide sizings that were flat within 2% in a DC sweep gave 0.4 to 0.7% HD3 at 400 
 the load orientation, against 0.05 to 0.2% with a quasi-static drive. The gate charge of the long
 diffuser follows the input and adds a signal-dependent current. The wide unit is now at minimum
 width with the same ratio (pair 0.35u/24.5u, diffuser 0.35u/345u): HD3 at 400 mV is 0.28% at tt,
-0.30% at ss_cold and 0.22% at ss_hot (benches/unit.sp, doc/unit.md).
+0.30% at ss_cold and 0.22% at ss_hot (benches/unit.sp; The ota_k unit).
 
 ### Servo mirror lag raising the gain
 With servo A's mirror at 4u/20u on 20 pA, its pole sat near 120 Hz. SA's ripple then lagged and came
@@ -109,6 +109,32 @@ node with a small overdrive. The bench ramp is now 0.1 mV/ms, which reads the tr
 The same run showed 4.6 mV of hysteresis, under the 5 mV minimum, so the hysteresis current was raised
 by half. Trip minus release is now 6.2 mV at tt, 5.9 mV at ss_cold and 6.8 mV at ff_hot.
 
+### Comparator too slow for a beat
+The cmp bench put the trip for a 2 ms triangular excursion 5.5 to 6.1 mV above the slow-ramp trip
+at the four corners, and six 200 uV beats in the high range gave 0 or 1 pulse. At rest X sat at
+2.3 V at tt, and at the trip it had to fall about 1.9 V on a fraction of a nA through the 96 fF
+cap_cmim and the node's wiring. Two NMOS diodes (10u/0.5u) between X and D now keep X within
+about 0.45 V of its trip level, the cap on X is gone, and the second stage runs on 2.5 nA. XYS sinks
+0.25 nA from Y, so the second stage's load XL2 always carries current. The hysteresis current
+(about 1.8 nA) is steered into the first stage's diode arm by a pair on Y and VTH, no longer
+through the output inverters. The cmp bench (schematic) gives the dynamic trip within 0.56 to
+1.13 mV of the slow trip at the four corners, 6.0 to 7.4 mV of hysteresis and 28 to 38 nA. With
+0.2 pF on every node, as in the chain decks, the same bench gives 1.4 to 2.4 mV, so the chain's
+detection figures still lean on that shunt.
+
+### A latch in place of the hysteresis loop
+Two thresholds, a second pair offset for the release on the same tail, and a NAND latch ran the
+chain transients to their end at tt with the chain's first options. Newton sometimes settled on
+the latch's midpoint, though. With 3 um clamps the cmp bench at ff_hot gave Q = QB = 1.29 V, a
+false 60 us pulse on DET and -0.006 mV of hysteresis, and with 10 um clamps 16 runs over the
+corners, both integrations and both shunts gave a wrong hysteresis twice (0.27 and 0.41 mV). A
+silently wrong figure is worse than a stall, so the latch was dropped.
+
+### cmp bench counting a stall as a trip
+A bisection transient of the cmp bench that stopped early kept the previous run's `det_max`, so a
+stall could count as a trip. The bench now checks that every transient reached its end and prints
+no dynamic figure otherwise (checked on a copy with trapezoidal integration that stops at 6.9 ms).
+
 ## bias
 
 ### Servo currents 37% high
@@ -144,7 +170,8 @@ check fails.
 With the servo sinks at their planned 20 pA (they were 27 pA), the servo high-passes are slower
 and the first start-up bench missed 300 ms at tt, ss_cold and ss_hot in the high range (314, 373
 and 304 ms, with the first-cut amplifier). With the revised amplifier the sign-off run gives 298 ms
-at tt, 345 at ss_cold, 291 at ss_hot and 246 at ff_hot; ss_cold is still over. Not fixed.
+at tt, 345 at ss_cold, 291 at ss_hot and 246 at ff_hot; ss_cold is still over. Not fixed (Start-up
+boost that stalled the chain, Power-up hold that stalled the chain).
 
 ### No detection at ff_hot
 In the sign-off run with the revised amplifier and the first-cut comparator, tb_hi and tb_lo gave
@@ -170,6 +197,20 @@ tails, switched off by a 2.1 pF node charged from the tail line, brought the sta
 VTH more often in the power-up, and tb_hi at tt then stopped at a DET edge at 10.2 ms (idd at
 4.6 ms, tb_hi at ff_hot at 0.605 s). The boost was left out, and the startup row stays open until
 the comparator's edges no longer stall the chain.
+
+### Power-up hold that stalled the chain
+A second start-up attempt found that servo B's 20 pA tail has to charge its pair's inner nodes
+from 0 V to about 1.75 V and then its mirror's 9 pF, so servo B is dead or runs the wrong way for
+about 100 ms at ss_cold; servo A's tail needs about 20 ms for its pair's wells. Four PMOS switches
+held SA, SB, OA and AOUT on VREF until a node charged by 18 pA into 1.2 pF let them go (57 to 75
+ms), and a 0.4 nA copy of IREF fed servo B's tail for the first 15 ms. The startup bench then gave
+145, 113, 165 and 172 ms at tt, ss_cold, ss_hot and ff_hot (settling counted no earlier than the
+hold's end), with gains, THD and idd unchanged (ac_hi 203.44 V/V, thd_hi 0.51%, idd_hi 0.865 uA at
+tt). With the new comparator, though, tb_hi and tb_lo at tt stopped at the first beat's trip
+(0.355 s), tb_hi at ss_hot at 0.853 s, and every mismatch sample's confirming transient at its
+trip, where the comparator alone ran tb_hi and tb_lo at tt and three of four samples to their
+end. The hold was left out. Seven variants were
+run; without the boost the hold gave 233 ms at tt and 295 ms at ss_cold.
 
 ### AOUT's mean under a large sine
 benches/amp.sp gives a -28 mV shift of AOUT's mean under a 400 mV sine at tt. With servo B alone,
@@ -224,6 +265,30 @@ shunt, gear integration stopped tb_hi at tt at 0.857 s once the revised amplifie
 trapezoidal integration ran it to its end (6 pulses, 3.98 ms), so the chain decks use it. Keeping X
 and Y off the rails with clamps that cost no idle current is the next thing to try.
 
+The comparator now clamps X to D and keeps a current in XL2 (Comparator too slow for a beat), and
+the chain decks set chgtol to 0.1 fC instead of ngspice's 10 fC. With the default the step control
+ignored the comparator's charges, a few tens of fC, and took its full 0.5 ms step into the
+regenerative edge, where Newton ended in NaN; with 0.1 fC the steps into an edge are 15 to 125 us
+(hand run of tb_hi at tt). tb_hi at tt, ss_cold and ff_hot, tb_lo at tt and ff_hot and tb200_hi at
+tt and ff_hot then ran to their end (`signoff sim`, schematic with the extracted core), while tb_hi
+and tb200_hi at ss_hot stop in the power-up at 4.8 ms (AOUT falls through the release at 250 mV/ms
+within one step) and tb200_hi at ss_cold at 0.856 s. Which edge stops moves with any change to the
+deck, so the fix is partial, and the chain still needs 0.2 pF: at 1 fF both integrations stop in
+the power-up at 0.22 ms, and backward Euler at the first release during settling (0.1009 s).
+
+In the sign-off run on a clean clone with this comparator (commit 663847a), tb_hi, tbq_hi and
+tb200_hi at ss_hot stop in the power-up at 4.8 ms, tb_lo, tbq_lo and tb8_lo at ss_cold at 3.0 ms,
+tb_lo at ss_hot at 1.352 s and tb200_hi at ss_cold at 0.856 s; the first comparator had stopped
+tb_hi and tb_lo at tt instead. Hand runs of copies of those decks (schematic, extracted core)
+compared options. With the default 10 fC charge tolerance, tb_lo at ss_cold gets through its
+power-up; with 1 fC, tb_hi at ss_hot gets through its power-up but tb200_hi at ss_cold stops at
+0.144 s; gear integration gets tb_lo at ss_cold through. Damped trapezoidal integration (xmu 0.4)
+got all three past the stops above, but tb_hi at tt then stopped at 1.106 s, tb_lo at tt at 1.602 s,
+tb_lo at ss_hot at 0.856 s and tb200_hi at ss_cold at 1.604 s, and at 1 fF it stopped at 0.24 ms.
+Every option tried moves the stops rather than removing them. The chain decks keep 0.1 fC; taking
+the power-up with one integration method and the rest of the run with another, from the first
+run's node voltages, is the next thing to try.
+
 ### Chain at 1 fF stalls at power-up
 With trapezoidal integration and a 1 fF shunt, tb_hi stops at 0.22 ms (tt) and 0.25 ms (ss_cold)
 and tb_lo at 1.4 ms (ff_hot), in the power-up, while AOUT swings rail to rail and DET switches.
@@ -256,8 +321,8 @@ Newton did not converge from the settled nodesets at ff_hot. Gmin stepping reach
 and then failed on its last step, which takes the diagonal conductance from 1 pS to none, and ngspice
 fell back to a transient operating point from the fixture's sources at t = 0, that is, an unpowered
 chain (gain 8e-6). The operating-point options now add 10 fS from every node to ground (gshunt); 1 pS
-would saturate servo B, whose nodes run on about 20 pA. This is a workaround, and the cause is not
-known.
+would saturate servo B, whose nodes run on about 20 pA. The cause turned out to be the sparse
+solver's pivoting (Small-signal operating point at the hot corners).
 
 ### Small-signal operating point lost at ss_cold
 The noise bench gave no figure at ss_cold: its operating point fell back to a dead transient state
@@ -272,8 +337,26 @@ stab took the amplifier's operating point from a 150 ms transient of the block a
 with 'timestep too small' after four loops at tt and at the first loop at ss_cold. It now breaks
 each loop in the whole channel, from one converged operating point a range after one power-up, and
 refuses a fallback state or AOUT more than 50 mV from VREF. It gives figures at tt, ss_cold and
-ss_hot; at ff_hot Newton, gmin stepping and the transient fallback all fail at servo A's loop in the
-high range, where the old method gave 74.95 deg. Not fixed.
+ss_hot; at ff_hot Newton, gmin stepping and the transient fallback all failed at servo A's loop in
+the high range, where the old method gave 74.95 deg. Fixed with the pivot threshold below.
+
+### Small-signal operating point at the hot corners
+noise had no figure at ff_hot, and stab none at ss_hot and ff_hot: Newton, gmin stepping and the
+transient fallback all failed. With the sparse solver's default relative pivot threshold (1e-3)
+and a matrix that spans 10 fS to mS, Newton cycled on the filter's LP node by about 7 mV at ff_hot,
+even from a state held 100 s longer. Whether it converged flipped with tiny changes, and leaving
+out the off PMOS on SB let it converge, which is why the failure came with that device (its own
+drain sweep is smooth: -1.9 pA, 3.7 pS). Separately, reltol 1e-4 was below what Newton could
+reach at the hot corners (SBD moved 17 uV an iteration at ff_hot, LP 1.35 mV at ss_hot in the low
+range). The small-signal decks now set pivrel 1e-2 and keep the default reltol, and converge in 24
+to 27 iterations; the state checks (120 Hz gain 100 to 400 V/V, AOUT within 50 mV of VREF, no
+fallback) are unchanged. noise gives 7.40, 7.00, 7.96 and 8.03 uVrms and aout_noise 1.75, 1.60,
+1.81 and 1.96 mVrms at tt, ss_cold, ss_hot and ff_hot, and stab 76.27, 77.32, 77.66 and 74.95 deg
+(`signoff sim`, schematic with the extracted core). A failed noise run at ff_hot had cost 533 s
+and stab at ss_hot 314 s; they now take 30 to 116 s. mc's operating point uses the same pivot
+threshold. A 100 s hold after the power-up, full-precision nodesets, the parked threshold in the
+operating-point deck, gshunt 1e-13, gmin 1e-15, reltol 2e-3, vntol 1e-5, abstol 1e-14 and pivtol
+1e-20 were tried first and did not help.
 
 ### Power-up stalls before the nodesets
 The power-up that gives the nodesets of the small-signal benches and mc stalled in its first 3 ms
@@ -290,6 +373,12 @@ the amplifier's own THD is 0.77 to 0.94%. The amp bench stops in its power-up wi
 small' at ss 0 C 3.3 V (0.258 ms, high range) and at ff 0 C 3.3 V, and its low-range operating point
 is not found at ss 0 C 2.7 V with bcs passives. None of these is mended; the causes were not looked
 into.
+
+### Mismatch sample resting with DET high
+In the sign-off run on commit 663847a, sample 5's operating point left the comparator with DET
+high, so the VTH sweep began above the trip and mc refused to print a threshold. The comparator's
+hysteresis loop has two stable states near rest, and the operating point is found from nodesets
+written with the threshold parked, where DET is low. Not fixed.
 
 ### Mismatch samples without an operating point
 After a 200 ms power-up, AOUT was still 9 to 28 mV off VREF and the servos were moving, and Newton

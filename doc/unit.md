@@ -7,7 +7,7 @@ mirrors on both arms, and a PMOS mirror that turns the INN arm around into OUT. 
 is gm (INP - INN) and the unit draws twice its tail current. Matched devices are series arrays of
 one unit transistor each: the pair 2 in series, each NMOS mirror device 4 and each PMOS mirror
 device 2. Each diffuser is one long device, and the pair composites and diffusers sit in wells on
-their own sources (doc/failures.md, Channel simulation). `make netlist` writes build/cells/ota_k.spice.
+their own sources (Design failures, Channel simulation). `make netlist` writes build/cells/ota_k.spice.
 
 Blocks instantiate one of two sizings from cells/units.spice.
 
