@@ -358,6 +358,11 @@ threshold. A 100 s hold after the power-up, full-precision nodesets, the parked 
 operating-point deck, gshunt 1e-13, gmin 1e-15, reltol 2e-3, vntol 1e-5, abstol 1e-14 and pivtol
 1e-20 were tried first and did not help.
 
+In the sign-off run on commit 663847a, with the new comparator, stab lost the low range's operating
+point at ss_hot again (gmin stepping and the transient fallback fail). Parking the threshold in the
+stab decks, so that the comparator has one stable state, did not bring it back (`signoff sim` at
+ss_hot, schematic with the extracted core). Not fixed.
+
 ### Power-up stalls before the nodesets
 The power-up that gives the nodesets of the small-signal benches and mc stalled in its first 3 ms
 for some mismatch samples. It now ramps the supply over 5 ms instead of 100 us; samples 1 and 4 get
