@@ -78,7 +78,7 @@ mean of 157 uV and a sigma of 9.5 uV input-referred, so 3 sigma is 28.6 uV again
 `make crossings` runs each block bench once at the crossings that the locked corners leave out
 (tools/crossings.py, outside CI, schematic netlists, the filter core too). The passives follow the
 transistors (wcs with mos_ss, bcs with mos_ff) except in the last two columns, where they sit at the
-opposite corner. Figures from one run of `python3 tools/crossings.py`, 2026-12-23.
+opposite corner. Figures from one run of `make crossings` on commit eace778, 2026-12-23.
 
 | block, figure | ss 0 C 3.3 V | ff 70 C 2.7 V | ff 0 C 3.3 V | ss 0 C 2.7 V, bcs | ff 70 C 3.3 V, wcs | limit |
 |---|---|---|---|---|---|---|
@@ -86,16 +86,15 @@ opposite corner. Figures from one run of `python3 tools/crossings.py`, 2026-12-2
 | bias, tree current (nA) | 28.5 | 35.8 | 28.5 | 28.5 | 35.8 | at most 60 |
 | bpf, f_lo (Hz) | 64.95 | 79.68 | 80.67 | 79.30 | 65.36 | 55 to 85 |
 | bpf, f_hi (Hz) | 187.5 | 228.7 | 231.3 | 227.5 | 188.7 | 165 to 245 |
-| cmp, hysteresis (mV) | 6.10 | 7.09 | 5.86 | 6.08 | 7.10 | 5 to 9 |
-| cmp, dynamic trip (mV) | 6.33 | 5.41 | 6.18 | 5.38 | 6.35 | at most 1.5 (missed) |
+| cmp, hysteresis (mV) | 5.92 | 7.06 | 5.65 | 6.01 | 6.92 | 5 to 9 |
+| cmp, dynamic trip (mV) | 1.13 | 0.56 | 0.88 | 1.12 | 0.58 | at most 1.5 |
 | gain_in, gain (V/V) | 4.976 | 4.984 | 4.985 | 4.984 | 4.976 | |
-| amp, gain hi / lo (V/V) | stops | 38.95 / 9.72 | stops | stops | 38.27 / 9.58 | |
-| amp, THD hi / lo at 400 mV (%) | stops | 0.94 / 0.89 | stops | stops | 0.86 / 0.77 | |
-| amp, AOUT mean shift hi / lo (mV) | stops | -109.9 / -108.2 | stops | stops | -111.5 / -109.0 | 5 |
+| amp, gain hi / lo (V/V) | stops | 38.96 / 9.73 | stops | stops | 38.28 / 9.59 | |
+| amp, THD hi / lo at 400 mV (%) | stops | 0.94 / 0.89 | stops | stops | 0.85 / 0.77 | |
+| amp, AOUT mean shift hi / lo (mV) | stops | -110 / -108.3 | stops | stops | -111 / -108.3 | 5 |
 
 The amp bench stops in its power-up at both 0 C crossings at 3.3 V, and its low-range operating
-point is not found at ss 0 C with bcs passives (Design failures); these and the comparator's
-dynamic trip are on the pending list.
+point is not found at ss 0 C with bcs passives (Design failures); these are on the pending list.
 
 ## Set-up and use
 

@@ -371,8 +371,9 @@ The chain transients keep the 100 us ramp of the specification's benches.
 
 ### Block benches at the crossings
 `make crossings` runs each block bench at the five crossings outside the locked corners (schematic,
-the filter core too). The comparator's trip for a 1 ms excursion lies 5.4 to 6.4 mV above its slow
-trip at every crossing, as at the corners (F10). At mos_ff and 70 C, with 2.7 V and with 3.3 V and
+the filter core too). With the first comparator the trip for a 1 ms excursion lay 5.4 to 6.4 mV above
+its slow trip at every crossing, as at the corners (F10); with the clamped comparator it lies 0.56 to
+1.13 mV above it (run on commit eace778). At mos_ff and 70 C, with 2.7 V and with 3.3 V and
 wcs passives, the amp bench's 400 mV sine moves AOUT's mean by -108 to -112 mV in both ranges, and
 the amplifier's own THD is 0.77 to 0.94%. The amp bench stops in its power-up with 'timestep too
 small' at ss 0 C 3.3 V (0.258 ms, high range) and at ff 0 C 3.3 V, and its low-range operating point
