@@ -127,6 +127,8 @@ The run that gave the table above ended with SIGNOFF OPEN for andelo (every fail
 list) and SIGNOFF PASS for bpf_core, exit 0, in 1652 s on 8 cores with 150.9 core-minutes of
 simulation, under the 200 core-minute limit that lets a 2-core machine finish within 100 minutes.
 The runs that stopped early cost less than they would have run to their end.
+A second run on commit eace778, with another job on two of the cores, gave the same verdicts and
+the same figures in 1927 s with 168.3 core-minutes.
 
 The block benches benches/unit.sp, gain_in.sp and amp.sp hold their own typical models and run by
 hand from benches/:
