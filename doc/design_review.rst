@@ -114,10 +114,11 @@ still fails; each open case is also on the pending list (signoff/pending).
        the node ngspice names is only the first it checks. At power-up the cause is trapezoidal
        ringing on the PSP and cap_cmim internal nodes (backward Euler runs the power-up at 1 fF);
        at the comparator's first release the regenerative step falls within one 0.5 ms step with
-       either integration. Three other hysteresis circuits and a latch were tried and dropped. The
-       comparator's X is clamped to D and XL2 always carries current, and the chain decks set
-       chgtol to 0.1 fC so that the step shrinks ahead of an edge; trapezoidal integration then
-       gets the chain through most edges with the 0.2 pF shunt.
+       either integration. A latch in place of the hysteresis loop was tried and dropped. The
+       hysteresis is steered by a pair on Y and VTH, X is clamped to D, XL2 always carries
+       current, and the chain decks set chgtol to 0.1 fC so that the step shrinks ahead of an
+       edge; trapezoidal integration then gets the chain through most edges with the 0.2 pF
+       shunt.
      - Open, on the pending list (convergence): the chain decks keep 0.2 pF, and some chain
        transients still stop at an edge (Design failures, Transient stalls at the comparator's
        edges).
