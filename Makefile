@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 include mk/netlist.mk
 
-.PHONY: all deps tb ac noise thd mc startup tbn-seeds crossings model layout pex test check signoff clean
+.PHONY: all deps tb ac noise thd mc startup tbn-seeds crossings model layout pex steps cputime test check signoff clean
 
 all: netlist
 
@@ -70,6 +70,14 @@ pex: layout netlist
 # Picture for the docs (committed)
 doc/layout.png: build/gds/bpf_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# The chain decks' step control includes (benches/steps*.spice), written from andelo/steps.py
+steps: deps
+	$(PYTHON) -m andelo.steps
+
+# Each bench's simulation time, from the ngspice logs of the last sign-off runs
+cputime:
+	$(PYTHON) -m andelo.cputime build/signoff
 
 # Unit tests of the project's own measurement code
 test: deps

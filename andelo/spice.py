@@ -2,9 +2,12 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
+
+from . import steps
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -48,7 +51,7 @@ def setting(name):
 CELLS = ROOT / "cells"
 CHAIN = [BENCHES / "channel.spice"]
 CHAIN_UNSHUNTED = [CELLS / "units.spice", CELLS / "andelo.spice", BENCHES / "fixture.spice"]
-"""The channel and its fixture without the chain transients' simulator options. Their 0.2 pF from
+"""The channel and its fixture without the chain transients' simulator options. Their 20 fF from
 every node to ground is there for the transients' sake; ngspice keeps the first cshunt option it
 reads, so a small-signal deck that must not carry it leaves channel.spice out."""
 
@@ -80,6 +83,28 @@ CPU in the first 6 ms, and mismatch sample 1 stalled there at 2.6 ms; with 5 ms 
 at tt, sample 1 gets through, and the state at 0.4 s is the same within 0.01 mV at AOUT."""
 
 
+# Step windows of the 5 ms ramp power-ups: DET switches while the supply ramps and AOUT swings,
+# and the bias tree turns on once IBIAS is drawn at the end of the ramp.
+SETTLE_POWER_UP = (0.0, SETTLE_RAMP + 10e-3)
+SETTLE_TURN_ON = (SETTLE_RAMP, SETTLE_RAMP + 1e-3)
+
+SETTLE_OPTIONS = ".options method=trap reltol=1e-4 cshunt=2e-13 chgtol=1e-16"
+"""The power-up run only seeds Newton, so it stays the run whose end states converged at every
+corner in the sign-off runs: 0.2 pF from every node, with corners through the ramp and bias turn-on. From the end state of a
+power-up at the chain transients' 20 fF, Newton's first iteration went to NaN at ss_cold (noise);
+with 0.2 pF and corners through the power-up, the operating point of tbn's .noise deck was not
+found at tt. Where this run stalls, settled_nodesets retries it with another largest step."""
+
+
+def node_voltages(path, keyword=".ic"):
+    """The node voltages that wrnodev wrote to `path`, as `keyword` lines (.ic or .nodeset).
+
+    The step-control source's bench node is left out: it is no node of the channel.
+    """
+    lines = Path(path).read_text().splitlines()
+    return [keyword + line[3:] for line in lines if line.startswith(".ic ") and "v(steps)" not in line]
+
+
 def settle_ramp(range_level, ramp=SETTLE_RAMP):
     """alter lines that ramp the supply, reference and RANGE over `ramp`, then draw IBIAS."""
     vdd, ibias = float(setting("VDD")), float(setting("IBIAS"))
@@ -98,27 +123,32 @@ def settled_nodesets(folder, range_level, settle=0.4):
     folder = Path(folder)
     for attempt, step in enumerate(SETTLE_STEPS):
         try:
-            run("settle", corner_deck(f"""* power-up to the quiet state
+            # a retry keeps its own log, so that the CPU of both runs is counted
+            run("settle" if attempt == 0 else f"settle_retry{attempt}", corner_deck(f"""* power-up to the quiet state
 .param range_level={range_level}
 
 * The parked threshold keeps DET low once AOUT has come near VREF, since the comparator's
 * edges can stall the power-up. VTH on VDD is no use: it leaves DET latched either way.
 .include {BENCHES / 'threshold_parked.spice'}
 Vsig ESIG VREF 0
+
+* step control through the supply ramp, the bias turn-on and the swing after it: at ff_hot the
+* run stalled 4 ms after IBIAS came on (9.0 ms) with either largest step and no corners
+{steps.source(steps.power_up_times(SETTLE_POWER_UP, SETTLE_TURN_ON))}
+{SETTLE_OPTIONS}
 .control
 {settle_ramp(range_level)}
 save v(aout)
 tran 50u {settle} 0 {step:g} uic
 wrnodev settled.txt
-.endc"""), folder)
+.endc""", chain=CHAIN_UNSHUNTED), folder)
             break
         except SimulationError as error:
             if attempt + 1 == len(SETTLE_STEPS):
                 raise
             print(f"power-up stalled, run again with a largest step of {SETTLE_STEPS[attempt + 1]:g} s: {error}",
                   file=sys.stderr)
-    lines = (folder / "settled.txt").read_text().splitlines()
-    sets = [".nodeset" + line[3:] for line in lines if line.startswith(".ic ")]
+    sets = node_voltages(folder / "settled.txt", ".nodeset")
     if len(sets) < 10:
         raise SimulationError(f"the power-up transient left {len(sets)} node voltages in settled.txt")
     return "\n".join(sets)
@@ -169,13 +199,20 @@ def steady_sources(range_level):
                      (("vdd", vdd), ("vmid", vdd / 2), ("ibias", ibias), ("vrange", range_level * vdd)))
 
 
+CPU_LINE = "ngspice CPU time (seconds)"
+"""The line that run() adds to each log, read back by andelo.cputime."""
+
+
 def run(name, deck, folder):
     """Run a deck in `folder`; return the log's text. Raise on any ngspice error or exit code."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    log = done.stdout + done.stderr + f"\n{CPU_LINE} = {cpu:.3f}\n"
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or FAILED.search(log):
         line = next((line for line in log.splitlines() if FAILED.search(line)), f"exit code {done.returncode}")

@@ -17,8 +17,9 @@ from pathlib import Path
 
 import numpy as np
 
+from .mc import power_up
 from .spice import (BENCHES, CELLS, CHAIN_UNSHUNTED, SMALL_SIGNAL, SimulationError, StateError, corner_deck, printed, run,
-                    settled_nodesets, setting)
+                    node_voltages, setting)
 from .waveform import WaveformError, read_wrdata
 
 # loop name: (cell file, instances broken, pin position, node broken, the node seen from the deck, the block)
@@ -34,6 +35,11 @@ RANGES = {"hi": 1, "lo": 0}
 # AOUT rests within a few mV of VREF in the channel's state; a fallback to a transient operating
 # point leaves it hundreds of mV away.
 REST_LIMIT = 0.05
+
+# The servos rest when AOUT moves less than REST_DRIFT over the last REST_SPAN of the power-up.
+SETTLE = 0.6
+REST_SPAN = 0.05
+REST_DRIFT = 0.5e-3
 
 
 def broken(netlist, instances, pin, node):
@@ -129,15 +135,28 @@ def operating_point(folder, range_level):
     The loops are then broken from a converged operating point of the same circuit: a source of
     0 V in series with a gate changes nothing at DC, so each broken deck's Newton starts at its solution.
     """
-    nodesets = settled_nodesets(folder, range_level)
+    nodesets, (time, aout, _) = power_up(folder, range_level, SETTLE)
+    drift = resting_drift(time, aout)
+    print(f"settle_drift_{range_level}_mv = {drift * 1e3:.4g}")
+    if drift > REST_DRIFT:
+        raise StateError(f"AOUT still moves {drift * 1e3:.3g} mV in the last {REST_SPAN * 1e3:g} ms of the "
+                         f"power-up, over {REST_DRIFT * 1e3:g} mV: the servos are not at rest")
     name = f"operating_{range_level}"
     log = run(name, channel_deck(f"operating point, range level {range_level}", range_level, nodesets, f"""op
 let rest = v(aout) - v(vref)
 echo aout_rest = $&rest
 wrnodev {name}.txt"""), folder)
     check_state(log)
-    lines = (folder / f"{name}.txt").read_text().splitlines()
-    return "\n".join(".nodeset" + line[3:] for line in lines if line.startswith(".ic "))
+    return "\n".join(node_voltages(folder / f"{name}.txt", ".nodeset"))
+
+
+def resting_drift(time, aout, span=REST_SPAN):
+    """How far AOUT moves (largest minus smallest) over the last `span` of a power-up."""
+    time, aout = np.asarray(time, float), np.asarray(aout, float)
+    if time.size < 2 or time[-1] - time[0] < span:
+        raise WaveformError(f"the power-up is shorter than {span:g} s")
+    last = time >= time[-1] - span
+    return float(aout[last].max() - aout[last].min())
 
 
 def deck(loop, range_level, netlist_file, nodesets):

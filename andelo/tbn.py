@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import beats
+from . import beats, steps
 from .measure import band_rms, detections, gaussian_noise, upcrossing_rate
 from .spice import (BENCHES, CHAIN_UNSHUNTED, SMALL_SIGNAL, SimulationError, check_chain_gain, corner_deck, printed, run,
                     settled_nodesets, setting)
@@ -77,6 +77,9 @@ def seeded_run(folder, frequency, output, dth, seed):
     run("tbn_tran", corner_deck(f"""* tbn: beats with noise at the threshold, high range
 .param range_level=1
 Vsig ESIG VREF {train}
+
+* step windows through the power-up and the full beats; the quarter beats stay under VTH
+{steps.source(steps.train_times(beats.onsets(COUNT), trip=steps.EDGES))}
 Vth VTH THN {{dth}}
 
 * A PWL source puts a breakpoint at each sample, and ngspice cuts the step after each one

@@ -11,9 +11,11 @@ Vsig ESIG VREF PWL(0 0
 + 1.350 0 {1.350+2.8m} {peak} {1.350+2.8m+13m} 0
 + 1.600 0 {1.600+3.0m} {peak} {1.600+3.0m+13m} 0)
 
+* Steps of up to 2 ms between the beats; the step control include keeps them short wherever
+* DET can switch and while the channel settles after its power-up.
 .control
 save v(det) v(vdd) i(vdd)
-tran 50u 1.85 0 0.5m uic
+tran 50u 1.85 0 2m uic
 meas tran isupply avg i(vdd) from=0.25 to=0.30
 let idd_ua = -isupply*1e6
 print idd_ua

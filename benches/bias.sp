@@ -85,4 +85,9 @@ echo ratio_error_pct = $&ratio_error_pct
 echo vb_source_gate = $&vb_headroom
 echo servo_source_gate = $&vsrv_headroom
 .endc
+
+* the run's time in the log, for CI's sum per bench
+.control
+rusage totalcputime
+.endc
 .end

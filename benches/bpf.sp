@@ -55,7 +55,9 @@ XSBD ISRVB ISRVB VDD VDD sg13_hv_pmos w=4u l=20u
 XWG IN VSS cparasitic c=30f
 XWB BP VSS cparasitic c=30f
 
-.options method=gear reltol=1e-4
+* KLU: Newton needs gmin stepping for this operating point, which took 150 s of CPU at tt with
+* Sparse and takes 6 s with KLU, with the same corners to 0.01 mHz.
+.options method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1
@@ -76,4 +78,8 @@ let peak_gain = vecmax(mag(response))
 print peak_gain
 .endc
 
+* the run's time in the log, for CI's sum per bench
+.control
+rusage totalcputime
+.endc
 .end

@@ -17,4 +17,7 @@ let lo_ua = -ilow*1e6
 print hi_ua
 print lo_ua
 .endc
+
+* step control through the power-up and the range switch, and the run's time in the log
+.include steps_range.spice
 .end

@@ -17,4 +17,7 @@ save v(aout) v(vref) v(xdut.xamp.sa) v(xdut.xamp.sb)
 tran 50u 0.5 0 0.5m uic
 wrdata startup_lo.txt v(aout) v(vref) v(xdut.xamp.sa) v(xdut.xamp.sb)
 .endc
+
+* step control through the power-up, and the run's time in the log
+.include steps_power_up.spice
 .end

@@ -85,36 +85,85 @@ XPAO AOUT VSS cparasitic c=20f
 XSBD ISRVB ISRVB VDD VDD sg13_hv_pmos w=4u l=20u
 XSBT SBT ISRVB VDD VDD sg13_hv_pmos w=4u l=20u
 
-* servo B pair, 2x2 of 10/10 each side (400 um2): sets AOUT rest
-XSBP1A SBT VREF SBP1 SBT sg13_hv_pmos w=10u l=10u
-XSBP1B SBP1 VREF SBD SBT sg13_hv_pmos w=10u l=10u
-XSBP1C SBT VREF SBP2 SBT sg13_hv_pmos w=10u l=10u
-XSBP1D SBP2 VREF SBD SBT sg13_hv_pmos w=10u l=10u
-XSBP2A SBT AOUT SBP3 SBT sg13_hv_pmos w=10u l=10u
-XSBP2B SBP3 AOUT SB SBT sg13_hv_pmos w=10u l=10u
-XSBP2C SBT AOUT SBP4 SBT sg13_hv_pmos w=10u l=10u
-XSBP2D SBP4 AOUT SB SBT sg13_hv_pmos w=10u l=10u
+* servo B pair, one 5/160 a side (800 um2, 0.22 mV sigma)
+* Both drains sit on NMOS diodes, so a 400 mV swing on AOUT never takes the conducting device
+* out of saturation and the servo does not rectify it. The wells are on VDD: on the common
+* source, their capacitance made that node slew behind AOUT and the servo rectified anyway.
+* Every PMOS of servo B is one long device. A series string with its well on VDD starts with
+* its inner nodes at 0 V, reverse biased under the well, and stayed off for 10 ms at power-up.
+XSBP1 SBRL VREF SBT VDD sg13_hv_pmos w=5u l=160u
+XSBP2 SBOL AOUT SBT VDD sg13_hv_pmos w=5u l=160u
 
-* servo B mirror, 2x2 of 10/25 each side (1000 um2)
-XSBN1A SBD SBD SBN1 VSS sg13_hv_nmos w=10u l=25u
-XSBN1B SBN1 SBD VSS VSS sg13_hv_nmos w=10u l=25u
-XSBN1C SBD SBD SBN2 VSS sg13_hv_nmos w=10u l=25u
-XSBN1D SBN2 SBD VSS VSS sg13_hv_nmos w=10u l=25u
-XSBN2A SB SBD SBN3 VSS sg13_hv_nmos w=10u l=25u
-XSBN2B SBN3 SBD VSS VSS sg13_hv_nmos w=10u l=25u
-XSBN2C SB SBD SBN4 VSS sg13_hv_nmos w=10u l=25u
-XSBN2D SBN4 SBD VSS VSS sg13_hv_nmos w=10u l=25u
+* level shift under each drain, two diodes, unmatched
+* At 70 C and ff the off device's gate-induced drain leakage grows steeply with its gate-drain
+* voltage, which follows AOUT. Diode drops here lift both drains: one cut the servo's share of
+* AOUT's mean shift under the sine from 3.3 to 1.4 mV, and a second took the amplifier's shift at
+* ff_hot from 6.5 to 5.2 mV. Only the current matters, not the drop.
+XSRL SBRL SBRL SBRM VSS sg13_hv_nmos w=2u l=20u
+XSRL2 SBRM SBRM SBR VSS sg13_hv_nmos w=2u l=20u
+XSOL SBOL SBOL SBOM VSS sg13_hv_nmos w=2u l=20u
+XSOL2 SBOM SBOM SBO VSS sg13_hv_nmos w=2u l=20u
 
-* servo B leakage balance
-* At 70 C the pair's VREF-side drains sit at the mirror diode's 0.1 to 0.3 V, so their drain
-* edges leak about 1.6 pA from the tail's well into SBD (ff_hot), which the mirror copies out of
-* SB: AOUT then rests 8.7 mV low. This off PMOS leaks the same edge current into SB at about the
-* same reverse bias. Its width, 0.64 of the two drains' 20 um, was fitted over the corners.
-XSBX SB VDD VDD VDD sg13_hv_pmos w=12.8u l=10u
+* VREF-side diode, copied as the sink from SB; 2/525 (1050 um2, 0.31 mV sigma)
+* The mirrors are narrow so that drain leakage at 70 C stays far under the 10 pA a side. Their
+* gates set servo B's mirror poles, and that lag is wanted: it holds back servo B's correction
+* after an 8 mV beat until the filter's ringing has passed. Against 2/450 these lower AOUT's
+* kick after the beat at ff_hot by 0.5 mV. Longer ones lower it further but take servo B's phase
+* margin at ff_hot under 65 degrees (2/600: 62 degrees). Servo B's offset is about 0.6 mV sigma
+* at AOUT.
+XSRD SBR SBR VSS VSS sg13_hv_nmos w=2u l=525u
+XSRK SB SBR VSS VSS sg13_hv_nmos w=2u l=525u
+
+* AOUT-side diode, copied into the turnaround through a cascode on VREF
+* Without the cascode XSOK's drain sat at SBU, about 2.3 V over its gate, and its gate-induced
+* drain leakage at ff_hot ran through the turnaround into SB. The servo offset AOUT by 0.6 mV to
+* cancel it, and since a 400 mV sine leaves the pair about a tenth of its small-signal gm, AOUT's
+* mean under the sine moved some ten times as far. With the cascode the offset at ff_hot is
+* 0.27 mV and the shift 3.6 mV.
+XSOD SBO SBO VSS VSS sg13_hv_nmos w=2u l=525u
+XSOK SBV SBO VSS VSS sg13_hv_nmos w=2u l=525u
+XSOC SBU VREF SBV VSS sg13_hv_nmos w=1u l=10u
+
+* PMOS turnaround, sourcing the AOUT side's current into SB; 2/225 (450 um2, 0.3 mV sigma)
+XSUD SBU SBU VDD VDD sg13_hv_pmos w=2u l=225u
+XSUK SB SBU VDD VDD sg13_hv_pmos w=2u l=225u
 
 * servo B capacitor, 7.5 pF with its lower plate on VREF
 XCSB1 SB VREF cap_cmim w=50u l=50u
 XCSB2 SB VREF cap_cmim w=50u l=50u
 XPSB SB VSS cparasitic c=20f
+
+* start-up boost: both servo tails and servo B's two diodes, fading with FADE
+* FADE starts at 0 V. The diode XFC charges it within a few 100 us to near a threshold under VDD
+* and then ever more slowly, and each switch carries a fixed multiple of XFC's current (W/L 195
+* times for servo A, 30 times for the others), so once under its limiter each boost falls as
+* about 1/t. Once XFC's current falls under XFI's 20 pA, FADE rises at a steady rate and reaches
+* VDD by 200 ms (ff_hot) to 400 ms (ss_cold); the boost then draws no current, and FADE's value
+* after a settled power-up is its DC value, which the small-signal benches' nodesets rely on.
+* Servo A is boosted hardest so that it follows the filter's power-up ringing rather than wind
+* up on it. Servo B's diodes get their own boost because its VREF side carries no current while
+* AOUT sits low at power-up: uncharged, that diode made servo B overshoot by 50 mV at 20 ms.
+* The switches' gates (about 4000 um2) add to XCF. A boost that ended abruptly kicked AOUT by
+* 12 to 19 mV; this one fades slower than the servos follow it, and AOUT drifts by up to 5 mV
+* while it fades.
+* The diode boosts are small switches, to keep their leakage out of servo B's diodes. Off, with
+* 2.6 V from gate to drain, 15/60 switches there leaked 23 pA each at ff_hot (gate-induced drain
+* leakage). The mirrors then ran on three times their current, servo B's correction after an
+* 8 mV beat fell on the filter's ringing, and DET tripped a second time. A cascode on VREF under
+* each switch took off a little more, but left a node between the two that only leakage defined,
+* and Newton then lost mc's operating points. XCF2 stands in for the gate capacitance the small
+* switches took off FADE.
+XBLA BLA IREF VDD VDD sg13_hv_pmos w=1u l=5u
+XBSA SAT FADE BLA VDD sg13_hv_pmos w=70u l=43u
+XBLB BLB IREF VDD VDD sg13_hv_pmos w=0.5u l=100u
+XBSB SBT FADE BLB VDD sg13_hv_pmos w=15u l=60u
+XBLR BLR IREF VDD VDD sg13_hv_pmos w=0.5u l=31u
+XBSR SBRL FADE BLR VDD sg13_hv_pmos w=0.5u l=2u
+XBLO BLO IREF VDD VDD sg13_hv_pmos w=0.5u l=31u
+XBSO SBOL FADE BLO VDD sg13_hv_pmos w=0.5u l=2u
+XFC FADE FADE VDD VDD sg13_hv_pmos w=0.5u l=60u
+XFI FADE ISRVB VDD VDD sg13_hv_pmos w=4u l=20u
+XCF FADE VSS cap_cmim w=45u l=45u
+XCF2 FADE VSS cap_cmim w=45u l=45u
 
 .ends amp

@@ -5,7 +5,9 @@ The plan was reviewed twice before and while the first transistors were drawn: o
 reviews hunting one kind of fault each (ordinary operation, limits and mode changes, budgets),
 and once more by reading the plan against the specification. Both rounds worked cases by hand;
 neither simulated anything. The first cut was then reviewed on its netlists, benches and logs
-(F1 to F10), and the revised plan once more by hand (G1 to G3). The table keeps each failing case, its severity, the fix, and the
+(F1 to F10), and the revised plan once more by hand (G1 to G3). A review held on the sign-off run
+of the corners and the drawn core, with its decks and logs read and the chain's stops traced in
+ngspice, gave H1 to H7, and a review by hand of the revision that answers them gave I1 to I3. The table keeps each failing case, its severity, the fix, and the
 bench, row or test that covers it today. "Open" means the cover does not exist yet or the case
 still fails; each open case is also on the pending list (signoff/pending).
 
@@ -24,9 +26,8 @@ still fails; each open case is also on the pending list (signoff/pending).
      - High
      - Two sizings of the one unit schematic: narrow (weak inversion) for gain_in and the filter,
        wide (long composite devices, moderate inversion) for the amplifier.
-     - Unit bench (benches/unit.sp) at tt and ss_cold; rows thd_hi and thd_lo. Open: with the
-       wells moved onto the sources the wide unit loses 12% of its gm at 400 mV, and both THD rows
-       are missed.
+     - Unit bench (benches/unit.sp) at tt and ss_cold; rows thd_hi and thd_lo, met at the four
+       corners (README).
    * - R2
      - Servo B's offset, set by its mirrors, gives a threshold spread of 70 to 75 uV
        input-referred against 20 uV.
@@ -34,20 +35,20 @@ still fails; each open case is also on the pending list (signoff/pending).
      - Servo B is a plain weak-inversion pair integrator with every device sized by Pelgrom; the
        comparator is budgeted on every device too.
      - Row thr_spread (bench mc), which prints each sample's AOUT rest and comparator offset:
-       9.5 uV sigma over the 25 of 30 samples that printed. Open: 7 samples give no figure.
+       11.5 uV sigma over 30 samples.
    * - R3
      - The servos start from 0 V and two cascaded high-passes settle in 210 to 290 ms; the first
        beat meets a residual near the threshold.
      - Medium
      - C_s's lower plate on VREF so S starts at VREF; pulses counted from 300 ms, first beat at
        350 ms.
-     - Detection benches count from 300 ms, and detect at tt, ss_cold and ss_hot. Row startup:
-       open, its bench is not built yet.
+     - Detection benches count from 300 ms. Row startup (bench startup, both ranges), met at the
+       four corners (H2).
    * - R4
      - Filter units at 4 nA with k = 3.75 /V and 40 pF give 21 uV input-referred noise alone.
      - High
      - Narrow units near k = 9 /V, C1 + C2 near 150 pF, gain_in tails near 15 nA.
-     - Row noise (bench noise): 8.1 uVrms at tt, 7.7 at ss_cold, 8.8 at ss_hot.
+     - Row noise (bench noise): 7.0 to 8.0 uVrms at the four corners (README).
    * - R5
      - With 12 uVrms noise a quarter beat sits 2.2 sigma under VTH, and hysteresis centred on VTH
        raises the trip point.
@@ -60,8 +61,9 @@ still fails; each open case is also on the pending list (signoff/pending).
      - Medium
      - mc from .op, .ac and a comparator sweep per sample with one short confirming transient;
        only matched devices fragmented; 0.5 ms maximum step between beats.
-     - .ci/run prints its wall time. Open: the spec check of one whole run took 51 minutes on 8
-       cores, over the 30-minute aim (mc and tbn are the longest).
+     - .ci/run prints its wall time, its bench CPU and each bench's time (README). KLU and 2 ms
+       steps between the beats took the run on a clean clone of aa9bd32 to 173.2 core-minutes.
+       Open: 1939 s on 8 cores, over the 30-minute aim (pending list, cpu).
    * - R7
      - The beat peak factor left out the servo high-passes, overstating detection margins by
        about 10%.
@@ -74,8 +76,9 @@ still fails; each open case is also on the pending list (signoff/pending).
        can trip the comparator a second time once the negative lobe has released it.
      - High
      - Keep the servo kick below VTH at the 57.5 V/V gain limit, with saturation included.
-     - Project row det_lo_largest (bench tb8_lo): six 8 mV beats give exactly six pulses at every
-       corner, so the case does not hold for the channel as built (servo corners near 5 Hz).
+     - Project row det_lo_largest (bench tb8_lo): six pulses at every corner in single-bench runs
+       since the diode boosts no longer leak into servo B (kick at ff_hot 11.7 mV against a 14 mV
+       trip); the whole sign-off run on that revision is still to come.
    * - C2
      - Amplifier noise after the filter: stage A's units give near 20 uV/rtHz at its output, and
        AOUT near 5 mVrms over its whole band, so VTH is under 3 sigma from rest and DET pulses
@@ -119,19 +122,15 @@ still fails; each open case is also on the pending list (signoff/pending).
        current, and the chain decks set chgtol to 0.1 fC so that the step shrinks ahead of an
        edge; trapezoidal integration then gets the chain through most edges with the 0.2 pF
        shunt.
-     - Open, on the pending list (convergence): the chain decks keep 0.2 pF, and some chain
-       transients still stop at an edge (Design failures, Transient stalls at the comparator's
-       edges).
+     - The cause was then found (H1) and every chain transient runs to its end with step control
+       and 20 fF a node (H6).
    * - F5
      - The plain-pair servos slew on large signals and at power-up: AOUT's mean at -48 mV in
        thd_hi at ff_hot, +41 mV overshoot at 170 ms in start-up at ss_cold.
      - Medium
      - Less charge on S at power-up (one injection unit a servo), stage A's distortion removed.
-     - Row startup (bench startup, both ranges): 345 ms at ss_cold, open; a start-up boost, and
-       later a power-up hold of SA, SB, OA and AOUT, met it at every corner but stalled the chain
-       and were left out. Open: benches/amp.sp still shows
-       AOUT's mean moving -27 mV (hi) and -31 mV (lo) during its 400 mV THD run at tt, against
-       5 mV; the cause is servo B's AOUT-side device losing headroom (Design failures).
+     - Row startup, met at the four corners with the fading boost (H2); AOUT's mean under the
+       400 mV sine in rows amp_shift_hi and amp_shift_lo (H3).
    * - F6
      - The noisy detection row met on one seed at about 2.3 sigma.
      - Medium
@@ -178,8 +177,8 @@ still fails; each open case is also on the pending list (signoff/pending).
      - A linear servo B refers its mirror mismatch through I/gm: about 42 uV input-referred sigma.
      - High
      - Servo B stays a plain weak-inversion pair (400 um2 pair, 1000 um2 mirror).
-     - mc prints each sample's servo B offset; row thr_spread. Servo B's junction leakage at
-       70 C is balanced by an off PMOS on SB, which brought detection back at ff_hot.
+     - mc prints each sample's servo B offset; row thr_spread. Servo B is now a symmetrical OTA
+       on the same kind of plain pair (H3), about 0.6 mV sigma at AOUT by Pelgrom.
    * - G2
      - Several gates on SA pull it at power-up in the low range, and unequal high-passes lengthen
        the start-up to about 320 ms at the slow corners.
@@ -195,3 +194,82 @@ still fails; each open case is also on the pending list (signoff/pending).
        transient.
      - Rows thr_spread and mc_confirm; .ci/run prints the CPU (150.9 core-minutes for the whole
        sign-off on commit 663847a).
+   * - H1
+     - Chain transients stop: a full 0.5 ms step is taken into the comparator's regenerative edge
+       and ngspice's OSDI load restarts every smaller retry from the failed iterate, until a PSP
+       evaluation turns NaN. tb_hi at ss_hot stopped at 4.84 ms, tb_lo at ss_cold at 2.99 ms.
+     - High
+     - Every chain transient carries a zero-volt PWL source on a bench node outside the IP whose
+       corners keep the step short wherever DET can switch: the power-up, and each train's own
+       trip and release zones (andelo/steps.py writes the includes; tbn and mc place theirs from
+       their own onsets).
+     - Every detection bench runs to its end at the four corners; mc prints 30 of 30 samples;
+       `make tb RANGE=hi CORNER=ss_hot` prints 6 pulses, 2.80 ms and 0.977 uA.
+   * - H2
+     - Start-up: the S nodes are kicked at power-up and servo B's tail must charge its mirror, so
+       AOUT overshoots past VTH while settling and start-up took 345 ms at ss_cold.
+     - High
+     - A boost of both servo tails and of servo B's diodes, switched by a node (FADE) that a diode
+       charges towards VDD, so the boost fades as about 1/t and draws nothing once FADE is at VDD.
+     - Row startup: 104 to 165 ms at the four corners (worse range); the startup bench prints AOUT's
+       largest excursion from 10 ms on, 3.0 to 4.3 mV; no detection run shows a DET edge from
+       3.4 ms to its first beat (the last power-up edge falls at 3.31 ms in the sign-off run).
+   * - H3
+     - Servo B's AOUT-side drain on SB let that device leave saturation on negative half-waves, so
+       the servo rectified a 400 mV sine: AOUT's mean moved 45 to 70 mV in the chain.
+     - Medium
+     - Servo B as a symmetrical OTA on a plain weak-inversion pair: both drains on NMOS diodes
+       (lifted by a diode each), the output mirrored onto SB; the pair's wells on VDD.
+     - Rows amp_shift_hi and amp_shift_lo (bench amp): 0.29 to 3.63 mV at the four corners in
+       single-bench runs after the second level shift and the turnaround's cascode, and at most
+       3.45 mV at the crossings (make crossings); the chain's THD decks print AOUT's mean beside
+       THD (pending list, aout_mean).
+   * - H4
+     - mc's operating point was Newton's choice between the hysteresis loop's two states; 7 of 30
+       samples printed nothing.
+     - Medium
+     - Each sample powers up at its real threshold with step control; the operating point is
+       taken from that run's end and refused unless DET is low there.
+     - Rows thr_spread and mc_confirm: 30 of 30 samples print a threshold (mean 151 uV, sigma
+       11.5 uV) and confirm.
+   * - H5
+     - stab had no operating point in the low range at ss_hot.
+     - Medium
+     - Each range settles for 0.6 s at its real threshold with step control, and the operating
+       point is taken once AOUT drifts less than 0.5 mV over the last 50 ms.
+     - Row stability: 69.4 to 75.0 degrees at the four corners, servo B's loop the smallest at
+       tt, ss_cold and ss_hot.
+   * - H6
+     - The transient figures rested on 0.2 pF from every node to ground.
+     - Medium
+     - With the step control the shunt is 20 fF, the smallest with which every chain transient
+       tried ran to its end (10 fF stopped tb_lo at ss_cold).
+     - cmp bench at 1 fF and at 20 fF: at most 0.19 mV between the two sets. Open: 1 fF is not
+       reached (pending list, shunt).
+   * - H7
+     - The review table contradicted the README, and no margin was printed.
+     - Low
+     - Table refreshed; the README's results table gives each row's margin at its worst corner.
+     - README, Results.
+   * - I1
+     - A power-up hold that pins SA and SB to VREF steps AOUT by about 87 mV sigma at its release.
+     - High
+     - No hold: the servos settle under a fading boost.
+     - mc prints AOUT's largest excursion from 15 ms on. Open: under the release level in 14 of
+       30 samples after servo B's revision, the others at 8.3 to 36.7 mV in mc's 5 ms-ramp
+       power-up (pending list, mc_settling); the startup bench gives 3 to 5 mV.
+   * - I2
+     - Breakpoint windows through the settling span would take CI past 200 core-minutes.
+     - High
+     - No window through settling; the 20 us corners only in each train's trip and release zones,
+       none for the quarter beats; each bench's time printed by .ci/run.
+     - .ci/run's per-bench table (README): 173.2 core-minutes on a clean clone of aa9bd32, with
+       2 ms steps between the beats and corners every 0.5 ms through the settling. Open: 1939 s
+       wall on 8 cores (pending list, cpu).
+   * - I3
+     - With drains on diodes the off PMOS on SB cancels nothing and adds about +8.7 mV at ff_hot.
+     - Medium
+     - The off PMOS is removed; the drains are lifted by two diodes each, and the turnaround's
+       NMOS mirror has a cascode on VREF.
+     - The amp bench prints servo B's rest: 0.08 to 0.35 mV at tt, ss_cold and ss_hot and 0.27 mV
+       at ff_hot, and at most 0.38 mV at the crossings; tbq_hi and tbq_lo give 0 pulses at ff_hot.

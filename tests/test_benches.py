@@ -33,6 +33,16 @@ def fake_run(log, files, folder):
     return run
 
 
+def quiet_power_up(rest, det_end=0.0):
+    """A stand-in for mc.power_up: AOUT falls from 40 mV to `rest` above VREF, DET ends at `det_end`."""
+    def power_up(folder, range_level=1, settle=mc.SETTLE):
+        time = np.linspace(0, settle, 4001)
+        aout = rest + 0.04 * np.exp(-time / 0.05)
+        det = np.where(time > 0.9 * settle, det_end, 0.0)
+        return ".nodeset v(aout)=1.5", (time, aout, det)
+    return power_up
+
+
 class TestDeadStateFailsTheBench:
     """The recorded ff_hot noise run (schematic): the operating point fell back to a dead state of chain gain 8e-6."""
 
@@ -47,7 +57,9 @@ class TestDeadStateFailsTheBench:
         files = {"noise.txt": spectrum, "aout_noise.txt": spectrum}
         for module in (spice, noise, tbn, mc):
             monkeypatch.setattr(module, "run", fake_run(log, files, tmp_path), raising=False)
+        for module in (spice, noise, tbn):
             monkeypatch.setattr(module, "settled_nodesets", lambda *args: ".nodeset v(aout)=1.5")
+        monkeypatch.setattr(mc, "power_up", quiet_power_up(0.5e-3))
         return tmp_path
 
     @pytest.mark.parametrize("bench", [noise, tbn, mc])
@@ -182,14 +194,111 @@ class TestMcThreshold:
         return time, det, np.full_like(time, 3.0)
 
     @pytest.mark.parametrize("edges, confirmed", [
-        ([0.053], 1),
-        ([0.053, 0.253], 0),
+        ([0.153], 1),
+        ([0.153, 0.353], 0),
         ([], 0),
-        ([0.253], 0),
-        ([0.053, 0.09], 0),
+        ([0.353], 0),
+        ([0.153, 0.19], 0),
     ])
     def test_confirm(self, edges, confirmed):
         assert mc.confirms(*self.det(edges)) == confirmed
+
+
+class TestMcRelease:
+    def sweep(self, release, low=-0.006, high=0.013, step=1e-4):
+        levels = np.arange(low, high + step / 2, step)
+        det = np.where(levels < release, 3.0, 0.0)
+        return levels, det, np.full_like(levels, 3.0)
+
+    @pytest.mark.parametrize("release", [7.3e-3, 4.1e-3, 0.0])
+    def test_release_level(self, release):
+        assert mc.release_level(*self.sweep(release)) == pytest.approx(release, abs=1e-4)
+
+    def test_downward_sweep_is_refused(self):
+        levels, det, supply = self.sweep(0.005)
+        with pytest.raises(WaveformError, match="upwards"):
+            mc.release_level(levels[::-1], det[::-1], supply)
+
+    def test_no_release(self):
+        levels, det, supply = self.sweep(0.05)
+        with pytest.raises(WaveformError, match="did not release"):
+            mc.release_level(levels, det, supply)
+        with pytest.raises(WaveformError, match="already low"):
+            mc.release_level(levels, np.zeros_like(det), supply)
+
+
+class TestMcPowerUp:
+    def test_largest_excursion_from_10_ms(self):
+        time = np.linspace(0, 0.4, 4001)
+        aout = -1.2 * (time < 0.005) + 0.03 * np.exp(-((time - 0.15) / 0.02) ** 2) + 0.002 * (time > 0.3)
+        assert mc.largest_excursion(time, aout) == pytest.approx(0.03, rel=1e-3)
+        assert mc.largest_excursion(time, aout, start=0.25) == pytest.approx(0.002, rel=1e-3)
+
+    def test_excursion_of_a_short_run(self):
+        time = np.linspace(0, 0.008, 81)
+        with pytest.raises(WaveformError, match="before"):
+            mc.largest_excursion(time, np.zeros_like(time))
+
+    def test_stop_windows(self):
+        assert mc.stop_windows([0.127]) == [pytest.approx((0.125, 0.135))]
+        # unequal stops in either order give the same windows, merged where they meet
+        assert mc.stop_windows([0.2, 0.127]) == mc.stop_windows([0.127, 0.2])
+        assert mc.stop_windows([0.127, 0.133]) == [pytest.approx((0.125, 0.141))]
+        # a stop just after the power-up's window (to 15 ms) starts at its end
+        assert mc.stop_windows([0.016]) == [pytest.approx((0.015, 0.024))]
+
+    def attempts(self, tmp_path, monkeypatch, stops):
+        for name, value in (("HEADER", str(tmp_path / "header.spice")), ("NETLIST", str(tmp_path / "cells.spice")),
+                            ("VDD", "3.0"), ("IBIAS", "2e-08")):
+            monkeypatch.setenv(f"SIGNOFF_{name}", value)
+        decks = []
+
+        def run(name, deck, folder):
+            decks.append(deck)
+            if len(decks) <= len(stops):
+                stop = stops[len(decks) - 1]
+                text = (f"doAnalyses: TRAN:  Timestep too small; time = {stop}, timestep = 6.25e-16"
+                        if stop is not None else "Error: unknown subckt: andelo")
+                (folder / f"{name}.log").write_text(text)
+                raise spice.SimulationError(f"{name}: ngspice failed: {text}")
+            (folder / "settled.txt").write_text("".join(f".ic v(n{k}) = 1.5\n" for k in range(12)) + ".ic v(steps) = 0\n")
+            time = np.linspace(0, mc.SETTLE, 401)
+            np.savetxt(folder / "power_up.txt", np.column_stack([time, 0.01 * np.exp(-time / 0.05), time, 0 * time]))
+            return ""
+        monkeypatch.setattr(mc, "run", run)
+        return decks
+
+    def test_a_stop_runs_again_with_corners_there(self, tmp_path, monkeypatch, capsys):
+        decks = self.attempts(tmp_path, monkeypatch, [0.127])
+        nodesets, (time, aout, det) = mc.power_up(tmp_path)
+        assert nodesets.count(".nodeset") == 12 and "steps" not in nodesets
+        assert len(decks) == 2
+        assert "+ 0.1255 0" not in decks[0] and "+ 0.1255 0" in decks[1] and "+ 0.1345 0" in decks[1]
+        assert "+ 0.0149 0" in decks[0] and "+ 0.0151 0" not in decks[0]
+        assert "uic" in decks[1] and "alter @vdd[pwl]" in decks[1] and "threshold.spice" in decks[1]
+        err = capsys.readouterr().err
+        # the run that counts is the second: none of the first one's ngspice messages is passed on
+        assert "127 ms" in err and "Timestep" not in err and "rror" not in err
+        assert aout[0] == pytest.approx(0.01)
+
+    def test_every_attempt_stopping_fails(self, tmp_path, monkeypatch):
+        decks = self.attempts(tmp_path, monkeypatch, [0.127, 0.2, 0.3])
+        with pytest.raises(spice.SimulationError, match="Timestep too small"):
+            mc.power_up(tmp_path)
+        assert len(decks) == mc.ATTEMPTS
+        assert "+ 0.1255 0" in decks[2] and "+ 0.1985 0" in decks[2]
+
+    def test_a_stop_inside_a_window_is_not_retried(self, tmp_path, monkeypatch):
+        decks = self.attempts(tmp_path, monkeypatch, [0.0074])
+        with pytest.raises(spice.SimulationError, match="Timestep too small"):
+            mc.power_up(tmp_path)
+        assert len(decks) == 1
+
+    def test_other_errors_are_not_retried(self, tmp_path, monkeypatch):
+        decks = self.attempts(tmp_path, monkeypatch, [None])
+        with pytest.raises(spice.SimulationError, match="unknown subckt"):
+            mc.power_up(tmp_path)
+        assert len(decks) == 1
 
 
 class TestStartup:
@@ -232,16 +341,39 @@ class TestStartup:
 
     @pytest.mark.parametrize("taus, worst", [((0.03, 0.04), 0.04), ((0.04, 0.03), 0.04)])
     def test_post_prints_the_worse_range(self, tmp_path, capsys, taus, worst):
-        arguments = ["startup", *self.files(tmp_path, *taus), "--band", "2e-3", "--quiet", "0.05", "--probe", "1e-3"]
+        arguments = ["startup", *self.files(tmp_path, *taus), "--band", "2e-3", "--quiet", "0.05", "--probe", "1e-3",
+                     "--after", "0.01"]
         assert post.main(arguments) == 0
         out = capsys.readouterr().out
-        assert float(out.split("settle_ms = ")[-1]) == pytest.approx(1e3 * worst * np.log(100), rel=1e-3)
+        assert float(out.split("settle_ms = ")[-1].split()[0]) == pytest.approx(1e3 * worst * np.log(100), rel=1e-3)
         assert float(out.split("sa_hi_mv = ")[1].split()[0]) == pytest.approx(10.0, rel=1e-3)
         assert float(out.split("sb_lo_mv = ")[1].split()[0]) == pytest.approx(-20.0, rel=1e-3)
 
     def test_post_missing_file(self, tmp_path, capsys):
         arguments = ["startup", str(tmp_path / "absent.txt"), str(tmp_path / "absent.txt"), "--band", "2e-3",
-                     "--quiet", "0.05", "--probe", "1e-3"]
+                     "--quiet", "0.05", "--probe", "1e-3", "--after", "0.01"]
+        assert post.main(arguments) == 1
+
+    @pytest.mark.parametrize("bumps, worst", [((0.006, 0.003), 6.0), ((0.003, 0.006), 6.0)])
+    def test_post_prints_the_largest_excursion(self, tmp_path, capsys, bumps, worst):
+        paths = self.files(tmp_path, 0.03, 0.03)
+        for path, bump in zip(paths, bumps):
+            data = np.loadtxt(path)
+            time = data[:, 0]
+            # a 20 mV rise before 10 ms does not count, the later bump does
+            data[:, 1] += 0.02 * (time < 0.009) + bump * ((time > 0.3) & (time < 0.302))
+            np.savetxt(path, data)
+        arguments = ["startup", *paths, "--band", "2e-3", "--quiet", "0.05", "--probe", "1e-3", "--after", "0.01"]
+        assert post.main(arguments) == 0
+        out = capsys.readouterr().out
+        # the wave approaches +1 mV from below, so each peak is the bump on top of about +1 mV
+        assert float(out.split("aout_peak_hi_mv = ")[1].split()[0]) == pytest.approx(1e3 * bumps[0] + 1, abs=0.05)
+        assert float(out.split("aout_peak_lo_mv = ")[1].split()[0]) == pytest.approx(1e3 * bumps[1] + 1, abs=0.05)
+        assert float(out.split("aout_peak_mv = ")[1].split()[0]) == pytest.approx(worst + 1, abs=0.05)
+
+    def test_post_run_shorter_than_the_window(self, tmp_path, capsys):
+        paths = self.files(tmp_path, 0.03, 0.03)
+        arguments = ["startup", *paths, "--band", "2e-3", "--quiet", "0.05", "--probe", "1e-3", "--after", "0.6"]
         assert post.main(arguments) == 1
 
 
@@ -284,9 +416,10 @@ class TestSettle:
 
 
 class TestMcConfirmStart:
-    """A confirming run that does not start at the sample's operating point is refused."""
+    """A sample whose operating point or confirming run leaves the state its power-up reached is refused."""
 
-    def recorded(self, tmp_path, monkeypatch, start_offset):
+    def recorded(self, tmp_path, monkeypatch, start_offset, det_level=1e-10, settled=-1e-3, det_end=0.0,
+                 sweep_rest=-1e-3, sweep_note="", sweep_stops=0):
         for name, value in (("DIR", str(tmp_path)), ("DTH", "0.014"), ("VDD", "3.0"), ("IBIAS", "2e-08"),
                             ("HEADER", str(tmp_path / "header.spice")), ("NETLIST", str(tmp_path / "cells.spice"))):
             monkeypatch.setenv(f"SIGNOFF_{name}", value)
@@ -294,29 +427,99 @@ class TestMcConfirmStart:
         s = 2j * np.pi * frequency
         response = 220 * s / (s + 2 * np.pi * 5) / (1 + s / (2 * np.pi * 2e3))
         levels = np.arange(0.005, -0.007, -1e-4)
+        rising = np.arange(-0.007, 0.012, 1e-4)
         time = np.arange(0, mc.STOP, 1e-4)
         rest = -1e-3
-        aout = 1.5 + rest + start_offset * np.exp(-time / 0.01)
+        aout = 1.5 + rest + start_offset * np.exp(-time / 0.05)
         files = {
             "response.txt": "\n".join(f"{f} {z.real} {f} {z.imag}" for f, z in zip(frequency, response)),
             "sweep.txt": "\n".join(f"{x} {3.0 if x < rest else 0.0} {x} 3.0" for x in levels),
+            "release.txt": "\n".join(f"{x} {3.0 if x < rest + 0.0065 else 0.0} {x} 3.0" for x in rising),
             "operating.txt": ".ic v(aout) = 1.499\n",
+            "settled.txt": ".ic v(aout) = 1.4989\n.ic v(steps) = 0\n",
             "confirm.txt": "\n".join(f"{t} 0 {t} 3.0 {t} {a} {t} 1.5" for t, a in zip(time, aout)),
         }
-        log = "aout_rest = -0.001\nservo_b = -0.001\nchain_gain = 221.0\n"
-        monkeypatch.setattr(mc, "run", fake_run(log, files, tmp_path))
-        monkeypatch.setattr(mc, "settled_nodesets", lambda *args: ".nodeset v(aout)=1.5")
+        point = f"aout_rest = -0.001\nservo_b = -0.001\ndet_level = {det_level}\nchain_gain = 221.0\n"
+        logs = {"mc_point": point, "mc_sweep": f"{sweep_note}sweep_rest = {sweep_rest}\n", "mc_confirm": ""}
+        self.decks = []
+
+        def run(name, deck, folder):
+            self.decks.append(deck)
+            if name.startswith("mc_sweep") and int(name[-1]) <= sweep_stops:
+                raise spice.SimulationError(f"{name}: ngspice failed: doAnalyses: DC:  Timestep too small")
+            for file_name, text in files.items():
+                (folder / file_name).write_text(text)
+            return logs[name.rstrip("_12")]
+        monkeypatch.setattr(mc, "run", run)
+        monkeypatch.setattr(mc, "power_up", quiet_power_up(settled, det_end))
 
     def test_start_away_from_rest_is_refused(self, tmp_path, monkeypatch, capsys):
         self.recorded(tmp_path, monkeypatch, -0.275)
         assert mc.main() == 1
-        assert "starts with AOUT" in capsys.readouterr().err
+        assert "before the first beat" in capsys.readouterr().err
 
     def test_start_at_rest_gives_figures(self, tmp_path, monkeypatch, capsys):
         self.recorded(tmp_path, monkeypatch, 0.0)
         assert mc.main() == 0
         out = capsys.readouterr().out
         assert "confirm = 0" in out
+        # the confirming run starts from the power-up's last state, not from the operating point
+        confirm = self.decks[-1]
+        # corners 20 us apart through the 1.1 times beat's trip and release, 3.5 and 5.3 ms after onset
+        assert "+ 0.15352 0" in confirm and "+ 0.15532 0" in confirm and "+ 0.15652 0" not in confirm
+        assert ".ic v(aout) = 1.4989" in confirm and "1.499\n" not in confirm and "v(steps) = 0" not in confirm
         assert float(out.split("thr_uv = ")[1].split()[0]) == pytest.approx(
             (0.014 + 1e-3 + 0.05e-3) / float(out.split("beat_gain = ")[1].split()[0]) * 1e6, rel=0.01)
+        # trip 1 mV under MID and release 6.5 mV above the trip: 6.5 mV of hysteresis
+        assert float(out.split("hysteresis_mv = ")[1].split()[0]) == pytest.approx(6.5, abs=0.15)
+        assert float(out.split("trip_mv = ")[1].split()[0]) == pytest.approx(14.0, abs=0.15)
+        assert float(out.split("release_mv = ")[1].split()[0]) == pytest.approx(7.5, abs=0.15)
+        # the power-up's AOUT falls from 29 mV at 15 ms
+        assert float(out.split("settle_peak_mv = ")[1].split()[0]) == pytest.approx(
+            1e3 * (-1e-3 + 0.04 * np.exp(-0.3)), rel=0.01)
 
+    def test_det_high_at_the_operating_point_is_refused(self, tmp_path, monkeypatch, capsys):
+        self.recorded(tmp_path, monkeypatch, 0.0, det_level=1.0)
+        assert mc.main() == 1
+        err = capsys.readouterr().err
+        assert "DET is high at the operating point" in err and "left it low" in err
+
+    def test_power_up_ending_with_det_high_is_refused(self, tmp_path, monkeypatch, capsys):
+        self.recorded(tmp_path, monkeypatch, 0.0, det_end=1.0)
+        assert mc.main() == 1
+        assert "power-up left DET high" in capsys.readouterr().err
+
+    @pytest.mark.parametrize("settled", [-4e-3, 2e-3])
+    def test_operating_point_away_from_the_power_up_is_refused(self, tmp_path, monkeypatch, capsys, settled):
+        self.recorded(tmp_path, monkeypatch, 0.0, settled=settled)
+        assert mc.main() == 1
+        assert "end of the power-up" in capsys.readouterr().err
+
+    def test_sweeps_from_another_state_are_refused(self, tmp_path, monkeypatch, capsys):
+        self.recorded(tmp_path, monkeypatch, 0.0, sweep_rest=0.0005)
+        assert mc.main() == 1
+        assert "the sweeps start with AOUT" in capsys.readouterr().err
+
+    def test_sweep_fallback_is_refused(self, tmp_path, monkeypatch, capsys):
+        self.recorded(tmp_path, monkeypatch, 0.0, sweep_note="Note: Transient op started\n")
+        assert mc.main() == 1
+        assert "VTH sweeps fell back" in capsys.readouterr().err
+
+    def test_sweeps_that_stop_run_again_on_the_small_signal_deck(self, tmp_path, monkeypatch, capsys):
+        self.recorded(tmp_path, monkeypatch, 0.0, sweep_stops=1)
+        assert mc.main() == 0
+        sweeps = [deck for deck in self.decks if "comparator trip and release" in deck]
+        assert len(sweeps) == 2
+        assert "reltol=1e-4" in sweeps[0] and "optran 1 0 0 0 0 0" in sweeps[0]
+        assert "srcsteps=0" in sweeps[1] and "reltol=1e-4" not in sweeps[1] and "optran" not in sweeps[1]
+        assert not any("channel.spice" in deck or "klu" in deck for deck in sweeps)
+        assert all("itl2=500" in deck for deck in sweeps)
+        captured = capsys.readouterr()
+        assert "run again" in captured.err and "Timestep" not in captured.err and "rror" not in captured.err
+        assert "thr_uv = " in captured.out
+
+    def test_sweeps_stopping_twice_fail(self, tmp_path, monkeypatch, capsys):
+        self.recorded(tmp_path, monkeypatch, 0.0, sweep_stops=2)
+        assert mc.main() == 1
+        captured = capsys.readouterr()
+        assert "Timestep too small" in captured.err and "thr_uv" not in captured.out

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from andelo.spice import SimulationError, StateError
-from andelo.stab import broken, check_state, crossover, phase_margin, worst
+from andelo.stab import broken, check_state, crossover, phase_margin, resting_drift, worst
+from andelo.waveform import WaveformError
 
 FREQUENCY = np.logspace(-2, 6, 1601)
 
@@ -126,3 +127,23 @@ class TestState:
     def test_missing_rest_is_refused(self):
         with pytest.raises(SimulationError):
             check_state("chain_gain = 200\n")
+
+
+class TestRest:
+    def test_drift_over_the_last_50_ms(self):
+        # 10 mV exp(-t / 0.1): moves 10 (exp(-5.5) - exp(-6)) mV from 0.55 to 0.6 s
+        time = np.linspace(0, 0.6, 6001)
+        aout = 0.01 * np.exp(-time / 0.1)
+        assert resting_drift(time, aout) == pytest.approx(0.01 * (np.exp(-5.5) - np.exp(-6.0)), rel=1e-2)
+        assert resting_drift(time, -aout) == pytest.approx(resting_drift(time, aout))
+
+    def test_a_late_step_counts(self):
+        time = np.linspace(0, 0.6, 6001)
+        aout = np.where(time > 0.58, 2e-3, 0.0)
+        assert resting_drift(time, aout) == pytest.approx(2e-3)
+        assert resting_drift(time, aout, span=0.01) == 0
+
+    def test_short_run_is_refused(self):
+        time = np.linspace(0, 0.03, 31)
+        with pytest.raises(WaveformError):
+            resting_drift(time, np.zeros_like(time))

@@ -70,7 +70,9 @@ BLOCKS = {
     "gain_in": ("gain_in.sp", ("gain", "vn_uvrms"), {}),
     "bpf": ("bpf.sp", ("f_lo_hz", "f_hi_hz"), {"f_lo_hz": (55.0, 85.0), "f_hi_hz": (165.0, 245.0)}),
     "unit": ("unit.sp", ("narrow_sym_gm0", "wide_sym_gm0", "narrow_idd", "wide_idd"), {}),
-    "amp": ("amp.sp", ("gain_hi", "gain_lo", "thd_hi_pct", "thd_lo_pct", "settle_hi_ms", "settle_lo_ms"), {}),
+    "amp": ("amp.sp", ("gain_hi", "gain_lo", "thd_hi_pct", "thd_lo_pct", "offset_hi_mv", "offset_lo_mv", "shift_hi_mv",
+                       "shift_lo_mv", "settle_hi_ms", "settle_lo_ms"),
+            {"shift_hi_mv": (-5.0, 5.0), "shift_lo_mv": (-5.0, 5.0)}),
 }
 
 

@@ -74,6 +74,9 @@ fixed steps the transient stops, and at ss_cold every step tried failed. The bpf
 loads BP with stage A alone (its inputs, its load on VREF and the injection unit with SA held at
 VREF), which has an ordinary operating point.
 
+The amp bench no longer needs an operating point: it takes one power-up a range and reads every
+figure from that transient.
+
 ### gain_in's load loop past the mirror poles
 The stab bench at tt gave gain_in's load loop a phase margin of -13 degrees with a crossover near
 25 kHz, beyond the narrow unit's mirror poles, since only the filter's input gate loaded OUT. A 15 pF
@@ -135,6 +138,71 @@ A bisection transient of the cmp bench that stopped early kept the previous run'
 stall could count as a trip. The bench now checks that every transient reached its end and prints
 no dynamic figure otherwise (checked on a copy with trapezoidal integration that stops at 6.9 ms).
 
+### Servo B as a symmetrical OTA
+Servo B's pair now has both drains on NMOS diodes, the VREF side copied as a sink from SB and the
+AOUT side copied through a PMOS turnaround as a source into SB. Each mirror's gates set a pole at
+its diode node, about 15 Hz on 10 pA, and the AOUT side passes two of them, so the mirrors' area
+trades against the servo's phase margin. With 1000 um2 a device the servo alone lagged 27 degrees
+at its 5 Hz crossover. The mirrors are now 900 um2 (NMOS) and 450 um2 (PMOS) for 20 degrees, and
+the pair is 800 um2, so the offset is about 0.6 mV sigma at AOUT by Pelgrom, not the 0.45 mV the
+plan aimed at. Alone at DC, servo B's offset is 0.1 mV at tt and 0.65 mV at ff_hot.
+
+### Servo B rectifying through its tail node
+With the pair's wells on their common source, the servo alone gave a mean current under a 400 mV
+sine at AOUT worth 1.7 mV of offset at tt: the wells' capacitance made the common source lag AOUT
+on negative half-waves, and the 20 pA tail could not charge it back in time. With the wells on VDD
+that fell to 0.56 mV at tt. At ff_hot it was still 3.3 mV, from leakage of the off device that grows
+with its gate-drain voltage, which follows AOUT. An NMOS diode under each drain lifts both drains
+by a diode drop and brought it to 1.2 mV. The same lag comes back with any capacitance on that
+node: the chain decks' 0.2 pF on every node moved AOUT's mean by +100 mV under the THD sine and
+raised thd_hi at tt to 1.05%. With 10 fF thd_hi at tt was 0.24% and AOUT's mean moved +6.2 mV,
+and with 1 fF most corners stopped in the power-up near 0.3 ms. The sine decks now run on the
+chain's own options (20 fF, Node shunt brought down to 20 fF) with the power-up's step control:
+thd_hi is 0.18 to 0.31% and thd_lo 0.19 to 0.33% at the four corners, and AOUT's mean over the FFT
+window moves +4.4 mV (high range) and +3.2 mV (low range) at tt, and +12.6 and +11.4 mV at ff_hot
+(`signoff sim` of every bench, schematic with the extracted core).
+
+### amp bench stopping at its bias turn-on
+With step control through its power-up, the amp bench still stopped with 'timestep too small'
+0.05 to 0.18 ms after its bias currents came on (tt and ss_cold), with corners 10 us apart there.
+It ran with gear integration and no charge tolerance of its own, where the chain decks had run
+through the same turn-on with trapezoidal integration and a 0.1 fC charge tolerance. With those
+two options it runs at the four corners and at the five crossings, and its figures at tt are the
+gear run's within 0.1 mV (AOUT's mean shift 1.69 against 1.59 mV). A 20 fF node shunt also got it
+through but moved the mean shift to 4.4 mV through servo B's tail node, so the bench has none.
+
+### Series strings that stayed off at power-up
+Servo B's PMOS devices were first series strings with their wells on VDD. A transient from 0 V
+starts their inner nodes at 0 V, reverse biased under the well, and the turnaround stayed off for
+10 ms; the startup bench then stopped at 10.2 ms when the string turned on. Every PMOS of servo B
+is now one long device.
+
+### Servo B's start-up boost
+A first boost of the two servo tails alone, falling as about 1/t from a node charged by a diode,
+left servo B's VREF-side diode uncharged while AOUT sat low at power-up. The servo then overshot by
+50 to 130 mV near 12 to 20 ms. Servo B's two diodes now get a boost of their own from the same
+node. Servo A, boosted as much as servo B, wound up on the filter's power-up ringing and put AOUT
+11 mV above VREF at 11 ms at ss_hot. Its switch now has twice the W/L, and AOUT stays under VREF +
+6.4 mV from 10 ms on. Switches three times larger loaded the fading node with their gates and
+left servo B without its boost at ss_cold (237 ms), and a larger fading capacitor and floor
+current stretched the fade so that AOUT drifted for 200 ms (150 to 190 ms). The boost still fades
+over several 100 ms: with a 2.5 pA floor current on the fading node, AOUT moved from +1.0 mV at
+150 ms to +0.5 mV at 450 ms at tt, and the startup bench gave 17 to 21 ms at the four corners.
+
+### Small-signal operating point lost with the fading boost
+With that slow fade the node that times the boost was still 0.3 V under VDD at the end of the
+400 ms power-up whose node voltages are the small-signal benches' nodesets, while at DC it sits on
+VDD. Newton and gmin stepping then failed for noise and stab at tt. With FADE's nodeset on VDD the
+same deck converged at once (AOUT rest 0.05 mV). The floor current is now 20 pA, FADE reaches VDD
+by 200 ms (ff_hot) to 400 ms (ss_cold), and the fade moves AOUT by up to 3 mV on its way, so the
+startup bench gives 170, 162 and 180 ms at tt, ss_cold and ss_hot instead of about 20 ms. At
+ff_hot the startup bench then stopped at 4.22 ms with 'timestep too small', with the source nodes
+of servo A's injection unit rising at 380 V/s there. The bench had no step control yet; with the
+power-up's corners (Transient stalls at the comparator's edges) it runs at every corner, and gives
+149, 143, 147 and 87 ms in the high range and 153, 148, 165 and 104 ms in the low range at tt,
+ss_cold, ss_hot and ff_hot, with AOUT at most 3.0 to 4.3 mV above VREF from 10 ms on (`signoff sim`,
+schematic with the extracted core).
+
 ## bias
 
 ### Servo currents 37% high
@@ -166,12 +234,66 @@ from the operating point's node voltages as initial conditions without uic, sinc
 jumped AOUT by -422 mV. A VTH sweep from a dead state hung, so it is skipped when the chain gain
 check fails.
 
+### Mismatch samples at their real threshold
+In the sign-off run on commit 663847a, 7 of the 30 samples printed nothing. The confirming runs of
+samples 16, 20 and 25 stopped at the beat's trip (0.054 s), where a full 0.5 ms step was taken into
+the comparator's edge. Sample 18's operating point fell back to a dead state (31.6 V/V), sample 5's
+rested with DET high (Mismatch sample resting with DET high), and samples 1 and 10 printed figures
+after a second power-up, but the message of that retry repeated ngspice's error line from the
+first one, which voids the run.
+
+mc now powers each sample up at its real threshold, with the step control of the small-signal
+power-up (corners through the supply ramp and the bias turn-on, to 10 ms after the ramp). Before the
+start-up boost, AOUT overshoots VTH while it settles in every sample (its largest excursion above
+VREF from 15 ms on is 53 to 90 mV, against release levels of 6.9 to 9.7 mV, in the first 15 samples
+of the run below), so DET trips and releases once while it settles (sample 5 at 133.5 and 263 ms). A
+full step into one of those edges stopped the power-up in 4 of those 15 samples (at 34 to 261 ms). Such a power-up runs
+again from the start with corners from 2 ms before its stop to 8 ms after it. Up to the new corners
+it takes the same path, and every retry so far got through. The retry's message names the log of
+the stopped run and does not repeat its lines. A stop inside a window, or a third stop, fails the
+sample. At the chain's 20 fF node shunt the same edges stopped samples 1 and 2 again within
+corners 100 us apart, so the power-up keeps the 0.2 pF shunt of the small-signal power-up.
+
+The operating point is found on the small-signal decks' netlist and options. With the chain's
+options (reltol 1e-4) Newton failed from sample 5's settled state and ngspice fell back to a dead
+state, and with the small-signal options it converged in 4 s. mc refuses the point unless DET is low
+there and AOUT is within 2 mV of where the power-up left it (0.35 mV in sample 5). At reltol 1e-3,
+though, Newton's point can sit millivolts off the rest of the filter's gm2 unit: in sample 13 its
+mirror nodes were 5 mV from the power-up's end state, and a confirming run started there moved them
+8 mV within 82 us, AOUT followed by 8.6 mV, and the run stopped at 0.5 ms. The confirming run now
+starts from the power-up's last node voltages, and mc checks that AOUT just before the first beat
+is within 1 mV of its rest at the operating point. From that start the servos still move: in sample
+1 AOUT dipped from +0.46 mV to -1.10 mV at 30 ms and was back at its rest of +0.09 mV by 0.2 s, so
+with the first beat at 50 ms the check refused it. The beats are now at 0.15 and 0.35 s.
+
+The trip and release sweeps start from the operating point's node voltages. At reltol 1e-3 Newton
+lost the DET-high branch 1 mV past sample 2's trip and gmin stepping did not find it again, and in
+samples 10 and 12 a release point's failed gmin stepping and transient fallback took about 10
+minutes. At 1e-4 those samples ran through in about 21 s, but sample 5's first point had not
+converged after 5 minutes. The sweeps therefore run at 1e-4 with Newton alone and, where that
+fails, again at 1e-3 with ngspice's usual recovery.
+
+A run of `signoff sim signoff/andelo.toml mc --corner tt --samples 30 -j 2` on commit 914a93f
+(schematic with the extracted core) was stopped after its first 15 samples for time. 14 of them
+print a threshold and confirm = 1, with a mean of 158.8 uV and a sigma of 9.9 uV. Their hysteresis
+is 5.85 to 6.45 mV, and each 1.1 times beat trips 3.4 to 3.5 ms after its onset and releases 5.1 to
+5.4 ms after it. Sample 12's confirming run stopped at its release (5.3 ms after the onset), past
+the 20 us corners that the train's small beats need (2 to 4.5 ms), so the confirming run now has
+corners 20 us apart from 2 to 6.5 ms after each onset. A hand run of mc for sample 12 on commit
+6e875a0 then gives 160.4 uV and confirm = 1. A sample took 147 s of ngspice CPU on
+average (122 to 255 s), about 74 core-minutes for 30 samples.
+
 ### Start-up slower with the servos at 20 pA
 With the servo sinks at their planned 20 pA (they were 27 pA), the servo high-passes are slower
 and the first start-up bench missed 300 ms at tt, ss_cold and ss_hot in the high range (314, 373
 and 304 ms, with the first-cut amplifier). With the revised amplifier the sign-off run gives 298 ms
-at tt, 345 at ss_cold, 291 at ss_hot and 246 at ff_hot; ss_cold is still over. Not fixed (Start-up
-boost that stalled the chain, Power-up hold that stalled the chain).
+at tt, 345 at ss_cold, 291 at ss_hot and 246 at ff_hot; ss_cold is still over. The fading boost
+(Servo B's start-up boost) fixes it: 104 to 165 ms at the four corners in the sign-off run on a
+clean clone of commit 089639c.
+
+With the start-up boost that fades (Servo B's start-up boost), the startup bench gives 170 ms at tt
+and 162 ms at ss_cold (`signoff sim`, schematic, worse range), and AOUT stays under VREF + 3.9 mV
+from 10 ms on.
 
 ### No detection at ff_hot
 In the sign-off run with the revised amplifier and the first-cut comparator, tb_hi and tb_lo gave
@@ -188,6 +310,9 @@ same reverse bias. Its width was fitted over the corners. Servo B's offset is wi
 every corner and crossing tried, and tb_hi at ff_hot gives 6 pulses with 3.97 ms latency
 (`signoff sim`, schematic with the extracted core).
 
+The off PMOS is gone with the symmetrical servo B, whose pair drains both sit on diodes, so the
+drain leakage it balanced now reaches both mirrors alike (Servo B as a symmetrical OTA).
+
 ### Start-up boost that stalled the chain
 Each injection unit's gate charge pulls its S node 60 to 120 mV low at power-up, stage B drives AOUT
 to -1 V, servo B runs the wrong way while AOUT is below its input range, and the two 5 Hz high-passes
@@ -197,6 +322,12 @@ tails, switched off by a 2.1 pF node charged from the tail line, brought the sta
 VTH more often in the power-up, and tb_hi at tt then stopped at a DET edge at 10.2 ms (idd at
 4.6 ms, tb_hi at ff_hot at 0.605 s). The boost was left out, and the startup row stays open until
 the comparator's edges no longer stall the chain.
+
+The boost is back in a form that fades rather than stops (Servo B's start-up boost), and with
+the step control of Transient stalls at the comparator's edges DET switches only in the first
+3.4 ms of the power-up: tb_hi, tb_lo, tbq_hi and tbq_lo run to their end at the four corners with
+6, 6, 0 and 0 pulses and no DET edge from 3.4 ms to the first beat (`signoff sim` of every bench,
+schematic with the extracted core).
 
 ### Power-up hold that stalled the chain
 A second start-up attempt found that servo B's 20 pA tail has to charge its pair's inner nodes
@@ -212,6 +343,9 @@ trip, where the comparator alone ran tb_hi and tb_lo at tt and three of four sam
 end. The hold was left out. Seven variants were
 run; without the boost the hold gave 233 ms at tt and 295 ms at ss_cold.
 
+No hold is used now. The fading boost alone keeps AOUT under VREF + 6.4 mV from 10 ms on in both
+ranges at the four corners, so the pinning of SA and SB that stepped AOUT at its release is gone.
+
 ### AOUT's mean under a large sine
 benches/amp.sp gives a -28 mV shift of AOUT's mean under a 400 mV sine at tt. With servo B alone,
 SB held at VREF and AOUT a 400 mV sine, the pair's common source follows AOUT below SB on negative
@@ -222,6 +356,31 @@ and -3.1 pA and the amp bench's shift to +3 mV, but in the chain thd_hi rose to 
 AOUT's settled mean under the sine was still about +70 mV, so the swap was reverted. The amp bench
 measures the drift in the first 50 ms after the sine starts; the settled shift in the chain is 45 to
 70 mV with either polarity. Not fixed.
+
+With the symmetrical servo B the amp bench (its own power-up, sine from 300 ms, mean over six
+periods from 550 ms against the rest at 250 to 300 ms, no node shunt) gives +1.6 mV (high range)
+and +0.8 mV (low range) at tt and +8.7 and +8.4 mV at ff_hot. In the chain the THD decks give +2.6
+and +1.7 mV at tt and +11.4 mV at ff_hot in the high range, with THD 0.21 to 0.26%. A 400 mV sine
+switches the pair fully, so the servo's restoring current for a mean offset s is only about
+2 I_tail s / (pi A), some 30 pS against 280 pS for small signals, and a rectified current of 0.1 pA
+already moves AOUT's mean by about 3 mV. At ff_hot the servo's static output is 1 pA larger with
+AOUT 400 mV below VREF than with it 400 mV above: the off device leaks about 1.2 pA into its diode
+when its gate is high and 0.6 pA when VREF is its gate. A longer level shift, a narrower pair and
+dummy devices that copy the off device's leakage onto the other diode each took off only 10 to 25%
+of it.
+
+Once the diode boosts no longer leaked into servo B (Second pulse on the kick of an 8 mV beat)
+the shift at ff_hot was 6.5 mV (high range) and 6.4 mV (low range). A second level-shift diode
+under each pair drain took it to 5.2 and 5.1 mV, a third to 4.9 and 4.8 mV, and a pair of 2.5/320
+devices with two diodes to 5.7 and 5.5 mV (amp bench at ff_hot, schematic). The rest follows
+servo B's offset at rest: the servo holds a leakage current at SB by offsetting AOUT, and under the
+sine its gm is about a ninth of the small-signal one, so the same current needs about nine times
+the offset. The offset at ff_hot was 0.6 mV in both ranges. Cascodes on VREF at the two output
+devices on SB left it at 0.63 mV and the shift at 5.6 mV. A cascode on VREF at the turnaround's
+NMOS mirror output, whose drain had sat about 2.3 V above its gate, brought the offset to 0.27 mV
+and the shift to 3.6 and 3.5 mV at ff_hot. With two diodes and that cascode the amp bench gives
+1.22 and 0.43 mV at tt, 1.39 and 0.29 mV at ss_cold and 2.62 and 1.98 mV at ss_hot, and servo B's
+phase margin at ff_hot is 63.4 deg (`signoff sim`, commit 82af94d).
 
 ### Transient stalls at power-up
 Every chain bench first stopped at power-up with 'timestep too small' (trouble at VREF or VB), as
@@ -250,7 +409,7 @@ and the .ac figures in it) take their operating point from nodesets written at t
 settled power-up transient, with 10 fS from every node to ground (option rshunt); this converges in
 seconds. The gain rows are taken from a 120 Hz transient, and mc measures each sample by transient.
 
-### Transient stalls at the comparator's edges (open)
+### Transient stalls at the comparator's edges
 With a 1 fF shunt, chain transients stop with 'timestep too small' just as a high-impedance
 comparator node leaves a supply rail: Y leaving VSS at the trip, or X leaving VSS at the release.
 The device that held the node then sits near zero drain-source voltage, and the step collapses to
@@ -289,6 +448,37 @@ Every option tried moves the stops rather than removing them. The chain decks ke
 the power-up with one integration method and the rest of the run with another, from the first
 run's node voltages, is the next thing to try.
 
+The cause was traced in ngspice-45's source (Kit and tool notes, ngspice): a full 0.5 ms step is
+taken into the comparator's regenerative edge, the retry with a smaller step starts from Newton's
+last iterate (the OSDI models are never evaluated at a prediction from the accepted points), and
+a few retries later a PSP evaluation turns to NaN. The fix keeps the step short wherever DET can
+switch. Every chain transient now carries a zero-volt PWL source on a bench node outside the IP
+(benches/steps*.spice, written by andelo/steps.py; tbn builds its own from the same functions
+and the same onsets). ngspice stops at each corner and cuts the following step to a tenth of
+the gap, so the corners act as a step limit inside their windows:
+
+| window | corners | why |
+|---|---|---|
+| 0 to 1 ms | every 10 us | supply and bias turn-on |
+| 0 to 10 ms | every 100 us | power-up, AOUT from rail to rail |
+| 10 to 50 ms, detection runs | every 500 us | settling, between steps of up to 2 ms |
+| 0.5 to 10 ms after each beat onset (45 ms for 8 mV), not for quarter beats | every 100 us | trip, release, the 8 mV beats' kick |
+| each train's trip and release zones | every 20 us | trip and release |
+| 300 to 310 ms in idd | every 100 us | RANGE falls and AOUT steps |
+
+The zones of 20 us corners follow the DET edges measured at the four corners: 300 uV and 1.2 mV
+beats trip 1.83 to 2.85 ms after the onset and release 4.91 to 6.56 ms after it, 200 uV beats
+2.40 to 3.58 and 4.92 to 6.34 ms, and 8 mV beats 0.92 to 1.25 and 5.19 to 6.69 ms. With the
+symmetrical servo B, tb_lo at ss_cold stopped at its sixth release (6.2 ms after the onset), which
+a zone that ended at 4.5 ms left at 100 us corners, and tb8_lo at ff_hot stopped 18.75 ms after its
+first onset, where the kick at the end of an 8 mV beat's fall now comes near VTH (the case of the
+first review's C1). The quarter beats never switch DET. Windows
+are only where DET can switch, so none covers the settling after power-up, where the start-up
+boost keeps AOUT under VTH (Servo B's start-up boost). The detection runs later took steps of
+up to 2 ms between the beats (CI over its CPU budget). At 2 ms tb200_hi at ss_cold stopped at
+16.9 ms, after two 2 ms steps while AOUT was still 20 mV off and settling, so those runs got
+corners every 0.5 ms from 10 to 50 ms, and the quarter-beat runs lost their beat windows.
+
 ### Chain at 1 fF stalls at power-up
 With trapezoidal integration and a 1 fF shunt, tb_hi stops at 0.22 ms (tt) and 0.25 ms (ss_cold)
 and tb_lo at 1.4 ms (ff_hot), in the power-up, while AOUT swings rail to rail and DET switches.
@@ -315,6 +505,50 @@ comparator taken within one largest step. Backward Euler with the 0.2 pF shunt i
 better: tb_hi at ss_cold stopped at 0.147 s (1.353 s with trapezoidal integration) and tb_lo at tt
 had reached less than 0.5 s after 11 minutes of CPU. The chain decks keep 0.2 pF and trapezoidal
 integration until the comparator's edge is mended.
+
+### Node shunt brought down to 20 fF
+With the step control in place, the chain decks' shunt from every node to ground was lowered from
+0.2 pF on the hardest cases first (hand runs of the sign-off decks, schematic with the extracted
+core, with extra corners every 100 us from 10 to 300 ms where AOUT still crosses VTH while it
+settles). At 50 fF and 30 fF, tb_hi at ss_hot and tb_lo at ss_cold ran to their end with 6 pulses.
+At 20 fF tb_lo at ss_cold stopped at 0.25 ms, one step after the bias tree's NMOS mirror gate rose
+from 0.25 to 0.50 V as IBIAS came up (nodes saved to just past the stop); corners every 10 us
+through the first millisecond got it through. tb200_hi at ss_cold then stopped at the fifth beat's
+trip (1.353 s) with corners every 100 us, and at the second beat's release (0.606 s) with corners
+every 50 us through the whole window; corners every 20 us from 2 to 4.5 ms after each onset ran it
+to its end (6 pulses, 3.60 ms). Gear integration stopped it at the first trip (0.353 s). With that
+zone, tb8_lo at ss_hot stopped at the fourth beat's trip (1.101 s, 1.1 ms after the onset), and a
+zone from 1 ms ran it to its end (6 pulses, 1.23 ms) and tb200_hi at ss_cold too (3.60 ms). At 10 fF
+tb_lo at ss_cold stopped at the sixth beat's release (1.606 s), so the chain decks take 20 fF.
+
+A 1.85 s detection run with these windows and no corners through the settling costs 144 to 238 s
+of CPU at ss_cold (hand runs on a shared machine), over the 150 s aimed at: the corners every
+20 us add about 2,700 time points to 11,000, and the deck's largest step of 0.5 ms puts about
+2,900 between the beats. A largest step of 2 ms with the fine corners from 2.5 to 4 ms brought
+tb_lo at ss_cold to 127 s, but stopped tb_hi, tb200_hi and tbq_hi at ss_cold at 16.5 ms, just after
+the power-up window, and tb8_lo at ss_cold at the third beat's trip (0.851 s), so the decks keep
+0.5 ms. The zone from 1 ms adds about 1,100 points more (tb200_hi at ss_cold: 12,100
+points, 207 s).
+
+At 20 fF a crossing of VTH by AOUT while the channel settles, outside every window, stops the
+run, where at 0.2 pF such crossings went through: tb_lo, tb8_lo and tbq_lo at ss_hot stopped at 0.119 s
+(DET, high since 2 ms, falling), tb_hi, tb200_hi and tbq_hi at ff_hot at 29.6 ms (AOUT rising
+through VTH), and idd at tt at 0.122 s. With corners every 100 us from 10 to 300 ms, kept out of
+the decks, tb_lo at ss_hot (6 pulses, 2.62 ms), tb8_lo at ss_hot (6, 1.23 ms), tb_hi at ff_hot
+(6, 2.51 ms) and tb200_hi at ff_hot (6, 3.31 ms) ran to their end. These stops go once AOUT stays
+under VTH from 10 ms on (Start-up boost that stalled the chain).
+
+The cmp bench gives every figure at 1 fF and at 20 fF. Its largest difference is 0.188 mV (the
+dynamic trip at ss_cold), against 0.2 mV, and 0.155, 0.148 and 0.122 mV at tt, ss_hot and ff_hot.
+At tt 30 fF moved the dynamic trip by 0.236 mV and 50 fF by 0.381 mV, which rules out anything
+above about 25 fF.
+
+The small-signal power-up of noise and tbn keeps its earlier run, with 0.2 pF and no step
+control (mc and stab power up at the real threshold with step control, also at 0.2 pF), since it only seeds Newton and the operating point that follows is fragile. From the end
+state of a power-up at 20 fF with the power-up corners, the noise bench's operating point went to
+NaN at ss_cold; with 0.2 pF and the corners it converged there (7.06 uVrms) but tbn's .noise deck
+found no operating point at tt. With 20 fF and the corners the noise bench gave 7.40, 7.96 and
+8.03 uVrms at tt, ss_hot and ff_hot, the figures of the last sign-off run.
 
 ### Dead operating point at ff_hot
 Newton did not converge from the settled nodesets at ff_hot. Gmin stepping reached the default gmin
@@ -361,7 +595,32 @@ operating-point deck, gshunt 1e-13, gmin 1e-15, reltol 2e-3, vntol 1e-5, abstol 
 In the sign-off run on commit 663847a, with the new comparator, stab lost the low range's operating
 point at ss_hot again (gmin stepping and the transient fallback fail). Parking the threshold in the
 stab decks, so that the comparator has one stable state, did not bring it back (`signoff sim` at
-ss_hot, schematic with the extracted core). Not fixed.
+ss_hot, schematic with the extracted core).
+
+To find the cause, the low-range operating point at ss_hot was run again from those nodesets with
+gmin stepping, source stepping and the transient fallback switched off (`optran 1 0 0 0 0 0`), so
+that ngspice printed Newton's last two iterates. The filter's gm2 unit cycles: its tail node A and
+pair node P1 move 1.15 mV from one iteration to the next, and its mirror nodes M51 and M61 0.47 mV.
+The nodesets came from a power-up with the threshold parked, and they differ from the state at the
+real threshold only in the comparator (X by 69 mV, its tail by 17 mV, and the nodeset on VTH itself
+by 0.59 V from its source's value). Every other node agrees within 30 uV.
+
+stab now powers each range up at the real threshold with step control for 0.6 s, checks that AOUT
+moves less than 0.5 mV over the last 50 ms (0.85 uV in the high range and 0.32 uV in the low range
+at ss_hot), and takes the operating point from that state with the options unchanged. Newton then
+converges without gmin stepping in both ranges, and stab gives 77.66 deg at ss_hot, the smallest
+being stage A's load loop in the low range (`signoff sim signoff/andelo.toml stab --corner ss_hot`,
+schematic with the extracted core, 144 s of CPU).
+
+With that settle, `signoff sim signoff/andelo.toml stab --corner tt,ss_cold,ff_hot` on commit
+6e875a0 gives 77.32 deg at ss_cold and 74.95 deg at ff_hot (stage A's load loop, low range), but at
+tt the high range's operating point is now lost (Newton, gmin stepping and the transient fallback
+fail). Newton's last two iterates there, printed as above, show the same gm2 unit cycling: its
+mirror nodes M51 and M61 move 1.82 mV from one iteration to the next, and every other node less
+than 10 uV. Newton's success thus turns on small changes of its start in that unit, at tt as at
+ss_hot. With the symmetrical servo B and the fading boost, the sign-off run on a clean clone of
+commit 089639c gives stab a figure at every corner (69.36, 71.66, 71.83 and 74.96 deg at tt,
+ss_cold, ss_hot and ff_hot), but the gm2 unit's cycling was not traced, so it can come back.
 
 ### Power-up stalls before the nodesets
 The power-up that gives the nodesets of the small-signal benches and mc stalled in its first 3 ms
@@ -380,11 +639,27 @@ small' at ss 0 C 3.3 V (0.258 ms, high range) and at ff 0 C 3.3 V, and its low-r
 is not found at ss 0 C 2.7 V with bcs passives. None of these is mended; the causes were not looked
 into.
 
+With the symmetrical servo B (tools/crossings.py, amp bench only, schematic) the amp bench gives a
+mean shift under the sine of +3.5 and +3.4 mV (high, low range) at ff 70 C 2.7 V, +8.0 and +7.4 mV at
+ff 70 C 3.3 V with wcs passives, +1.7 and +0.7 mV at ss 0 C 2.7 V with bcs passives and +1.6 and
++0.9 mV at ss 0 C 3.3 V; servo B's rest is within 0.7 mV of VREF at every crossing but ff 70 C
+3.3 V wcs in the low range (1.1 mV). The bench now ramps its supplies over 5 ms, with which the low
+range gets through its power-up at ss 0 C; it still stops 66 us after the bias currents start at
+ff 0 C 3.3 V (both ranges), and at the locked ss_cold corner in the high range (5.18 ms).
+
 ### Mismatch sample resting with DET high
 In the sign-off run on commit 663847a, sample 5's operating point left the comparator with DET
 high, so the VTH sweep began above the trip and mc refused to print a threshold. The comparator's
 hysteresis loop has two stable states near rest, and the operating point is found from nodesets
-written with the threshold parked, where DET is low. Not fixed.
+written with the threshold parked, where DET is low.
+
+With the power-up at the real threshold, sample 5 trips DET at 133.5 ms while AOUT overshoots
+(55.5 mV above VREF), releases it at 263 ms and ends the power-up with DET low and AOUT 0.57 mV
+above VREF. Its operating point keeps that state (DET low, AOUT 0.22 mV above VREF). The sweeps put
+its trip at AOUT 14.35 mV and its release at 8.30 mV above VREF, so AOUT rests 8.1 mV under the
+release level and the power-up never leaves DET high there. The DET-high point was one that Newton
+reached from the parked threshold's nodesets, not a state the sample powers up into (hand run of
+mc for sample 5 at tt, schematic with the extracted core).
 
 ### Mismatch samples without an operating point
 After a 200 ms power-up, AOUT was still 9 to 28 mV off VREF and the servos were moving, and Newton
@@ -414,3 +689,124 @@ gives the wide unit 12% less gm at 400 mV (20% at ss_cold) and HD3 of 0.59% at 4
 ss_cold), against 1% and 0.19% before; the narrow unit is down 6% at 60 mV. The diffuser ratios had
 been chosen with the body effect of wells on VDD. Not fixed yet: the ratios are to be re-chosen for
 the new wells, and the THD rows stay on the pending list until then.
+
+### Second pulse on the kick of an 8 mV beat
+With the symmetrical servo B, tb8_lo at ff_hot gives 12 pulses: each 8 mV beat (low range) trips
+DET 0.9 to 1.1 ms after its onset and again about 19 ms after it, on the kick that follows the end
+of its fall, and the second pulse ends about 37.5 ms after the onset. This is the case of the first
+review's C1. Before this revision tb8_lo gave 6 pulses there. At tt, ss_cold and ss_hot it still
+gives 6, with latencies of 1.16 to 1.25 ms (`signoff sim`, schematic with the extracted core).
+The kick was traced to servo B's diodes in hand runs of the tb8_lo deck at ff_hot and tt, with
+servo B's nodes and device currents saved (schematic with the extracted core). Off, with FADE at
+VDD and their drains near 0.67 V, the 15/60 boost switches on SBRL and SBOL leaked 23 pA each at
+ff_hot by gate-induced drain leakage, against 0.7 pA at ss_hot and 0.1 pA at tt. The diodes
+rested at 35.5 pA where the pair gives 12.4 pA, so the mirrors' poles were about three times
+faster than at tt. Servo B's pair clips the beat's 190 mV lobe harder than its -90 mV lobe, so
+SB integrates a net rise of about 6 mV. With the fast mirrors that rise reached AOUT 20 to 22 ms
+after the onset, on top of the filter's ringing and servo A's tail, instead of 30 to 37 ms after
+it, and AOUT peaked at 17.7 mV, over the 14 mV trip.
+
+Each diode boost is now a 0.5/2 switch (the same W/L as before) behind a 0.5/2 cascode gated by
+VREF, which lets 0.7 pA into each diode at ff_hot, and a second 45 by 45 um cap_cmim on FADE
+replaces the gate capacitance that the small switches took off it. Servo B's NMOS mirrors went
+from 2/450 to 2/525, whose extra lag holds its correction back until the ringing has passed. The
+kick below is AOUT's largest excursion from 15 to 50 ms after the first beat's onset (hand runs
+of the tb8_lo deck, KLU, one thread):
+
+| attempt | ff_hot (mV) | tt (mV) | other figures |
+|---|---|---|---|
+| as it was | 17.66, trips | 11.17 | ss_cold 11.12, ss_hot 11.08 |
+| switches 1/4, two cap_cmim on FADE | 12.85 | | diodes at 14.7 pA |
+| switches 0.5/2, one cap_cmim more | 12.55 | 11.19 | settles (2 mV) at 162 ms ff_hot, 171.5 ms tt |
+| and a 0.5/2 cascode on VREF | 12.21 | | diodes at 13.0 pA |
+| switches 0.5/2, mirrors 2/600 | 11.56 | | |
+| cascode and mirrors 2/600 | 11.30 | 10.44 | servo B's phase margin 62.4 deg at ff_hot |
+| cascode and mirrors 2/525, kept | 11.69 | 10.77 | ss_cold 10.74, ss_hot 10.50 |
+
+Floor currents in the diodes were not built, since the leak had acted as a 23 pA floor and
+taking it away lowered the kick. The mirrors stay at 2/525 rather than 2/600 for servo B's phase
+margin at ff_hot. With them tb8_lo gives 6 pulses at every corner (`signoff sim`, commit ee8d935),
+servo B's phase margin is 67.1, 69.7, 69.0 and 64.7 deg at tt, ss_cold, ss_hot and ff_hot, start-up
+takes 165 ms at ff_hot and 173 ms at ss_cold, and AOUT's mean shift under the 400 mV sine at ff_hot
+fell from 8.5 to 6.5 mV, still over its 5 mV limit. The pair's clipping remains the largest part
+of the kick (about 6 mV of SB's rise by 20 ms). With the kick under the trip, tb8_lo's step
+windows end 10 ms after each onset like the others'. In steps of 2 ms, tb8_lo at ff_hot then
+stopped 18.4 ms after its third onset, near the top of the kick, so its runs got corners every
+0.5 ms from 10 to 45 ms after each onset, with which they reach their end at every corner.
+
+The cascodes under the diode boosts were taken out again. Each left a node between an off switch
+and a cascode that only leakage defined, and in the run of all 30 mismatch samples Newton then
+lost the operating point of four samples' VTH sweeps, also on the small-signal deck (transient
+operating point, timestep too small). Without them the kick at ff_hot is 0.3 mV higher (table
+above), and tb8_lo still gives 6 pulses there (`signoff sim`, schematic with the extracted core).
+
+### mc's VTH sweeps with the revised servo B
+With servo B's longer mirrors and second level-shift diodes, 10 of the 30 samples needed the
+second, small-signal deck for their VTH sweeps (Newton at reltol 1e-4 did not converge in 1000
+iterations at the first point), and the second deck took 100 to 400 s where gmin stepping
+followed. In sample 7 it fell back to a transient operating point at the sweep's last point and
+stopped after 240 s. With 500 Newton iterations a sweep point (itl2) in place of 50, the same
+deck ran through in 10 s, and the run of all 30 samples gives a threshold and a confirmation in
+each (sigma 11.1 uV). The sweeps' first deck at reltol 1e-3 rescued one of three samples tried
+and was not kept. mc takes about 79 core-minutes in that run (six at a time on a loaded machine).
+
+### mc's power-up with the fading boost
+In the run of all 30 samples on the integrated design (`signoff sim signoff/andelo.toml mc
+--samples 30`, schematic with the extracted core) every sample prints a threshold and confirms
+(mean 151 uV, sigma 11.5 uV), and 9 samples needed the second, small-signal run of their VTH
+sweeps. AOUT's largest excursion above VREF from 15 ms on stays under the release level in 24 of
+30 samples. In samples 6, 8, 11, 14, 24 and 25 it reaches 8.2 to 27.5 mV, in each case within
+the first 25 ms. mc's power-up ramps the supply over 5 ms and keeps 0.2 pF on every node, which
+delays the boost against the chip's 100 us ramp and loads servo B's tail node. Which of the two,
+or the mismatch itself, sets these excursions was not separated.
+
+mc's power-up was then run as the detection runs' own (the fixture's 100 us ramp, the chain's
+20 fF, KLU and step windows; `signoff sim ... mc --samples 30`, schematic with the extracted core).
+AOUT's excursions from 10 ms on came down to 0.06 to 9.6 mV, and stayed under the release level
+in 25 of the 28 samples that finished. Samples 6, 14 and 25 still passed it (9.2, 9.6 and 8.2 mV
+against 8.1, 7.7 and 6.5 mV), so these excursions come with the mismatch and not with the ramp or
+the shunt. Seven power-ups stopped just past the 10 ms window (11.3 to 11.5 ms) and ran again, 12
+samples needed the second run of their sweeps, and in samples 8 and 24 that one failed too
+(transient operating point, timestep too small), where the 0.2 pF power-up gives all 30. mc keeps
+its 5 ms ramp and 0.2 pF.
+
+### CI over its CPU budget
+`.ci/run` on a clean clone of commit 089639c, with every chain run going to its end, took 2279 s on
+8 cores and 245.4 core-minutes of bench CPU, against 200. mc takes 75 core-minutes (about 150 s a
+sample: a 0.4 s power-up, the VTH sweeps, run twice in 9 samples, and the confirming run), the six
+detection benches 91, the THD and gain decks 31, and the bpf bench, which runs in both
+configurations and under the c1_half_plates fault, 20, almost all of it in its operating point at
+tt and ss_cold.
+
+Four changes brought it down, each tried on one bench at one corner with `signoff sim`
+(schematic with the extracted core) against the figures of that run:
+
+| change | where | CPU before, after | figures |
+|---|---|---|---|
+| KLU in place of Sparse | bpf bench | 151 s, 6 s (tt) | f_lo, f_hi the same to 0.01 mHz |
+| KLU in place of Sparse | chain transients (channel.spice), mc's runs | tb8_lo at ff_hot 317 s, 294 s; mc's confirming run 59 s, 35 s | pulses the same, latencies within 5 us |
+| largest step 2 ms between the beats, corners every 0.5 ms from 10 to 50 ms | the six detection benches | tb_lo at ss_cold 181 s, 120 s (12,993 and 10,259 time points) | pulses the same, latencies within 25 us |
+| no corners after the settling in the quarter-beat runs | tbq_hi, tbq_lo | 80 s, 40 s | 0 pulses |
+| corners 100 us apart through the 0.9 times beat | mc's confirming run | 35 s, 30 s | the same threshold and confirmation |
+
+The detection runs with the 2 ms step are those of tb_hi at tt, ss_hot and ff_hot, tb_lo at tt,
+ss_cold and ss_hot, tb200_hi at ss_cold and ff_hot, tb8_lo at ss_cold and the quarter-beat runs
+at tt, ss_cold, ss_hot and ff_hot. The largest latency change is tb200_hi at ff_hot, 3.06 to
+3.08 ms. KLU was kept out of two places. Newton lost the first point of mc's VTH sweeps with it
+(sample 1), so the sweeps' first deck runs on Sparse without channel.spice, and the amplifier
+bench took more than 6 minutes at tt with KLU against about 95 s with Sparse. A largest step of
+2 ms in mc's power-up and confirming run, with the same settling corners, took more CPU than
+0.5 ms there (32 and 37 s against 30 and 35 s).
+
+### Noise bench's power-up at ff_hot
+`.ci/run` on a clean clone of commit aa9bd32 (servo B with two level-shift diodes, the
+turnaround's cascode and the small diode boosts) failed on the noise bench at ff_hot: its
+power-up to the quiet state, which had no step control, stalled 4 ms after IBIAS came on (9.0 ms)
+with both largest steps it tries. It now carries corners every 100 us through the supply ramp and
+the 10 ms after it, and every 10 us through the bias turn-on, as mc's power-up does, and
+`signoff sim ... noise --corner ff_hot` then gives 8.03 uVrms and 1.96 mVrms at AOUT, the figures
+of the earlier sign-off run. The whole CI has not been run on that fix yet. The same CI run took
+1939 s on 8 cores and 173.2 core-minutes of bench CPU; mc took 86 of them, and mismatch sample
+29's sweeps on the small-signal deck (about 12 minutes of gmin stepping) set its end. Running the
+sweeps in the same ngspice session as the sample's operating point took 2.7 minutes for sample 29,
+with the same trip to 0.1 uV; that is not built yet.
