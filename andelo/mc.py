@@ -200,15 +200,15 @@ SWEEP_DECKS = ((CHAIN_UNSHUNTED, ".options reltol=1e-4\n" + LINEAR + "\n.options
                (CHAIN_UNSHUNTED, SMALL_SIGNAL + SWEEP_ITERATIONS, ""))
 
 
-# VTH down from above AOUT's rest through the trip, then up from below it through the release;
-# the control lines follow an op that has set aout_rest
-SWEEP_LINES = f"""let top = aout_rest + {SWEEP[0]}
+# VTH down from above AOUT's rest through the trip, then up from below it through the release.
+# The levels follow an op that has set aout_rest, while its plot is still the current one.
+SWEEP_LEVELS = f"""let top = aout_rest + {SWEEP[0]}
 let bottom = aout_rest - {SWEEP[0]}
 let release_top = aout_rest + {RELEASE_TOP}
 set top = $&top
 set bottom = $&bottom
-set release_top = $&release_top
-dc Vth $top $bottom {-SWEEP[1]}
+set release_top = $&release_top"""
+SWEEP_LINES = f"""dc Vth $top $bottom {-SWEEP[1]}
 wrdata sweep.txt v(det) v(vdd)
 dc Vth $bottom $release_top {RELEASE_STEP}
 wrdata release.txt v(det) v(vdd)"""
@@ -235,6 +235,7 @@ Vth VTH MID dc {{dth}}
 op
 let aout_rest = v(aout) - v(mid)
 echo sweep_rest = $&aout_rest
+{SWEEP_LEVELS}
 {SWEEP_LINES}
 .endc""", chain=chain), folder)
             break
@@ -275,6 +276,7 @@ let det_level = v(det) / v(vdd)
 echo aout_rest = $&aout_rest
 echo servo_b = $&servo_b
 echo det_level = $&det_level
+{SWEEP_LEVELS if swept else ''}
 ac dec 20 0.1 20k
 let response = v(aout) - v(vref)
 let magnitude = mag(response)

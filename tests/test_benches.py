@@ -534,7 +534,9 @@ class TestMcConfirmStart:
         self.recorded(tmp_path, monkeypatch, 0.0)
         assert mc.main() == 0
         point = self.decks[0]
-        assert point.index("\nop\n") < point.index("ac dec") < point.index("dc Vth $top $bottom -0.0001") \
+        # the sweep levels come from the op's plot, before the ac analysis makes its own
+        assert point.index("\nop\n") < point.index("set top = $&top") < point.index("ac dec") \
+            < point.index("dc Vth $top $bottom -0.0001") \
             < point.index("dc Vth $bottom $release_top 0.0002")
         assert "itl2=500" in point
         assert not any("comparator trip and release" in deck for deck in self.decks)
