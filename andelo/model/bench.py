@@ -1,7 +1,12 @@
 """model: the model's parameters from block simulations at the corner, and its gain against the chain's.
 
-CPU at tt (ngspice, one thread): the unit deck about 2 s, the comparator deck about 2 s, each
-power-up 25 to 35 s, each range's operating point with its .ac and .noise about 10 s.
+Units, the wide load's DC transfer and the comparator are simulated as blocks on the real bias
+tree. The servos have no pins of their own, so their transconductance comes from the chain's .ac
+at its operating point: the current into the servo capacitor per volt at the stage output.
+
+ngspice CPU at tt, one thread (signoff sim model --corner tt): unit deck 7 s, load sweep 4 s,
+comparator sweeps 4 s, power-up 43 s, high range .ac and .noise 12 s, low range operating point
+30 s, low range .ac and .noise 10 s; 110 s in all.
 """
 
 import sys
@@ -16,7 +21,7 @@ from ..spice import (BENCHES, CELLS, CHAIN_UNSHUNTED, ROOT, SMALL_SIGNAL, Simula
 from ..waveform import WaveformError, read_wrdata
 from . import stages
 from .netlist import Netlist, NetlistError
-from .parameters import LINES, ParameterError, save
+from .parameters import ParameterError, save
 
 # bias line, its reference output of the bias tree, and the sizing measured on it
 UNIT_LINES = {"gain": ("IGAIN", "ota_narrow"), "filter": ("IBPF", "ota_narrow"),
