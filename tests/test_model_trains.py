@@ -307,6 +307,22 @@ class TestCommand:
         assert "not JSON" in output.err
         assert output.out == ""
 
+    def test_failed_model_bench_fails(self, monkeypatch, capsys):
+        monkeypatch.setattr(command.subprocess, "run", lambda *args, **kwargs: command.subprocess.CompletedProcess(args, 3))
+        code, output = run(["--range", "hi", "--amp", "300u", "--beats", "10", "--corner", "nokit_tt", "--fresh"], capsys)
+        assert code == 1
+        assert "model bench failed at nokit_tt (exit 3)" in output.err
+        assert output.out == ""
+
+    def test_missing_signoff_fails(self, monkeypatch, capsys):
+        def absent(*args, **kwargs):
+            raise FileNotFoundError("signoff")
+
+        monkeypatch.setattr(command.subprocess, "run", absent)
+        code, output = run(["--range", "lo", "--amp", "1.2m", "--beats", "10", "--fresh"], capsys)
+        assert code == 1
+        assert "cannot run signoff" in output.err
+
     def test_table_and_span(self, tmp_path, monkeypatch, capsys):
         path = tmp_path / "tt.json"
         path.write_text("{}")
