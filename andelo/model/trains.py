@@ -6,6 +6,7 @@ from scipy import fft, signal
 from .. import beats
 from ..measure import gaussian_noise
 
+# 20 samples on the shortest rise, and every beat corner falls on a sample
 RATE = 10e3
 WARP = 120.0
 FLOOR = 0.99
