@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 include mk/netlist.mk
 
-.PHONY: all deps tb ac noise thd mc startup tbn-seeds crossings model layout pex steps cputime test check signoff clean
+.PHONY: all deps tb ac noise thd mc startup tbn-seeds crossings model layout pex datasheet tables steps cputime test check signoff clean
 
 all: netlist
 
@@ -69,7 +69,16 @@ pex: layout netlist
 
 # Picture for the docs (committed)
 doc/layout.png: build/gds/bpf_core.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@
+	$(PYTHON) layout/picture.py $< $@
+
+# The datasheet's curves and tables and the README's results table, from one sign-off run:
+# make datasheet RUN="words naming the run" [SIGNOFF_OUT=build/signoff/andelo]
+SIGNOFF_OUT ?= build/signoff/andelo
+datasheet: tables doc/layout.png
+	$(PYTHON) tools/plots.py $(SIGNOFF_OUT)
+
+tables: deps
+	$(PYTHON) tools/tables.py $(SIGNOFF_OUT)/spec/values.csv --run "$(RUN)" --update
 
 # The chain decks' step control includes (benches/steps*.spice), written from andelo/steps.py
 steps: deps
