@@ -18,30 +18,36 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-# Benches at one corner, through the sign-off tool's corner set-up
-tb: deps netlist layout
-	signoff sim $(CONFIG) tb_$(RANGE) --corner $(CORNER)
+# Benches at one corner, through the sign-off tool's corner set-up. Each run gets its own folder,
+# because signoff sim empties the folder it writes, and build/signoff/andelo holds the last whole run.
+SIM = signoff sim $(CONFIG)
+OUT = --out build/signoff/$@_$(RANGE)_$(CORNER)
 
+tb: deps netlist layout
+	$(SIM) tb_$(RANGE) --corner $(CORNER) $(OUT)
+
+# The chain's gain, then the filter's -3 dB corners (the extracted core's, in the bpf bench)
 ac: deps netlist layout
-	signoff sim $(CONFIG) ac_$(RANGE) --corner $(CORNER)
+	$(SIM) ac_$(RANGE) --corner $(CORNER) $(OUT)
+	$(SIM) bpf --corner $(CORNER) --out build/signoff/bpf_$(CORNER)
 
 noise: deps netlist layout
-	signoff sim $(CONFIG) noise --corner $(CORNER)
+	$(SIM) noise --corner $(CORNER) --out build/signoff/noise_$(CORNER)
 
 thd: deps netlist layout
-	signoff sim $(CONFIG) thd_$(RANGE) --corner $(CORNER) $(if $(AMP),--at peak=$(AMP))
+	$(SIM) thd_$(RANGE) --corner $(CORNER) $(if $(AMP),--at peak=$(AMP)) $(OUT)
 
 mc: deps netlist layout
-	signoff sim $(CONFIG) mc --samples 30
+	$(SIM) mc --samples 30 --out build/signoff/mc
 
 startup: deps netlist layout
-	signoff sim $(CONFIG) startup --corner $(CORNER)
+	$(SIM) startup --corner $(CORNER) --out build/signoff/startup_$(CORNER)
 
 # The noisy detection run with eight seeds, outside CI: pulses and the expected false crossings of each
 SEEDS ?= 1 2 3 4 5 6 7 8
 tbn-seeds: deps netlist layout
 	@status=0; for seed in $(SEEDS); do \
-	  ANDELO_SEED=$$seed signoff sim $(CONFIG) tbn --corner $(CORNER) > build/tbn_seed$$seed.log 2>&1 || status=1; \
+	  ANDELO_SEED=$$seed $(SIM) tbn --corner $(CORNER) --out build/signoff/tbn_seed$$seed > build/tbn_seed$$seed.log 2>&1 || status=1; \
 	  echo "seed $$seed: $$(grep -m1 '^tbn ' build/tbn_seed$$seed.log)"; \
 	done; exit $$status
 
