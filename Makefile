@@ -72,6 +72,7 @@ build/gds/bpf_core.gds: layout/bpf_core.tcl
 
 pex: layout netlist
 	signoff run signoff/bpf_core.toml
+	@cat build/signoff/bpf_core/spec/table.md
 
 # Picture for the docs (committed)
 doc/layout.png: build/gds/bpf_core.gds layout/picture.py

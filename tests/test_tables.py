@@ -110,3 +110,19 @@ def test_run_must_be_named(capsys):
     assert tables.main([str(CASES / "values.csv"), "--run", " ", "--config", str(CASES / "limits.toml"),
                         "--pending", str(CASES / "pending")]) == 1
     assert "must name the run" in capsys.readouterr().err
+
+
+def test_samples_and_statistics():
+    table = readme_rows()
+    assert table["thr_spread"][2] == "11.07 (sigma of 3 samples)"
+    assert table["thr_spread"][-2] == "8.93"
+    # the worst of three samples, one of which missed
+    assert table["mc_confirm"][2] == "0 (worst of 3 samples, 0 to 1)"
+    assert table["mc_confirm"][-1].strip() == "missed at tt"
+
+
+def test_netlist_names_the_extracted_core():
+    corners, rows, pending = make()
+    datasheet = tables.datasheet_tables(corners, rows, pending)
+    assert "| gain_hi (V/V) | 201.8 | 28.2 | schematic, bpf_core extracted |" in datasheet
+    assert "| gain_hi (V/V) | 178 | 8 | schematic |" in datasheet

@@ -4,6 +4,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -40,6 +41,8 @@ class Row:
     corners: list
     values: dict = field(default_factory=dict)
     netlists: dict = field(default_factory=dict)
+    notes: dict = field(default_factory=dict)
+    samples: dict = field(default_factory=dict)
 
 
 # Limits
@@ -95,6 +98,37 @@ def read_pending(path):
 
 # Values
 
+SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
+STATISTIC = re.compile(r"^(\w+), (.+)$")
+
+
+def netlist(spec, row, where, label):
+    """signoff's netlist label, with the blocks that the run's own netlist took from a drawn layout.
+
+    signoff labels a value "schematic" when any block is, so a chain bench that simulates the
+    extracted filter core is read from the cells.spice of its run folder.
+    """
+    bench = row.figure.split(".")[0]
+    sample = SAMPLE.match(where)
+    folder = spec / bench / (f"{sample.group(1)}_sample_{sample.group(2)}" if sample else where)
+    if STATISTIC.match(where):
+        folder = next(iter(sorted((spec / bench).glob(f"{STATISTIC.match(where).group(1)}_sample_*"))), folder)
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        return label
+    drawn = re.findall(r"(?m)^\* (\w+), extracted by", cells.read_text())
+    return f"{label}, {', '.join(drawn)} extracted" if drawn and label == "schematic" else label
+
+
+def place(row, where, path, line):
+    """(corner, sample or None, note) of a values.csv 'where' field."""
+    sample, statistic = SAMPLE.match(where), STATISTIC.match(where)
+    corner = (sample or statistic).group(1) if sample or statistic else where
+    if corner not in row.corners:
+        raise TableError(f"{path}:{line}: {where} is not a corner of row {row.name}")
+    return corner, int(sample.group(2)) if sample else None, statistic.group(2) if statistic else ""
+
+
 def read_values(path, rows):
     """Fill each row's value and netlist per corner from values.csv. A garbled file raises."""
     path = Path(path)
@@ -105,29 +139,40 @@ def read_values(path, rows):
         if reader.fieldnames != COLUMNS:
             raise TableError(f"{path}: header {reader.fieldnames}, expected {COLUMNS}")
         count = 0
-        for number, record in enumerate(reader, start=2):
+        for line, record in enumerate(reader, start=2):
             if None in record or any(record[column] is None for column in COLUMNS):
-                raise TableError(f"{path}:{number}: not {len(COLUMNS)} fields")
+                raise TableError(f"{path}:{line}: not {len(COLUMNS)} fields")
             row = rows.get(record["row"])
             if row is None:
-                raise TableError(f"{path}:{number}: row {record['row']} is not in the limits")
-            if record["where"] not in row.corners:
-                raise TableError(f"{path}:{number}: {record['where']} is not a corner of row {row.name}")
-            if record["where"] in row.values:
-                raise TableError(f"{path}:{number}: row {row.name} at {record['where']} is given twice")
+                raise TableError(f"{path}:{line}: row {record['row']} is not in the limits")
+            corner, sample, note = place(row, record["where"], path, line)
+            if corner in row.values if sample is None else (sample in row.samples.get(corner, {}) or corner in row.notes):
+                raise TableError(f"{path}:{line}: row {row.name} at {record['where']} is given twice")
             try:
                 value = float(record["value"])
             except ValueError:
-                raise TableError(f"{path}:{number}: {record['value']!r} is not a number") from None
+                raise TableError(f"{path}:{line}: {record['value']!r} is not a number") from None
             if not math.isfinite(value):
-                raise TableError(f"{path}:{number}: {record['value']} is not a finite number")
+                raise TableError(f"{path}:{line}: {record['value']} is not a finite number")
             if row.unit and record["unit"] != row.unit:
-                raise TableError(f"{path}:{number}: unit {record['unit']!r}, the limits give {row.unit!r}")
-            row.values[record["where"]] = value
-            row.netlists[record["where"]] = record["netlist"]
+                raise TableError(f"{path}:{line}: unit {record['unit']!r}, the limits give {row.unit!r}")
+            if sample is None:
+                row.values[corner] = value
+                row.notes[corner] = note
+            else:
+                row.samples.setdefault(corner, {})[sample] = value
+            row.netlists[corner] = netlist(path.parent, row, record["where"], record["netlist"])
             count += 1
     if count == 0:
         raise TableError(f"{path}: no values")
+    for row in rows.values():
+        for corner, samples in row.samples.items():
+            if corner in row.values:
+                raise TableError(f"{path}: row {row.name} at {corner} has both samples and a single value")
+            values = list(samples.values())
+            row.values[corner] = min(values, key=lambda value: margin(row, value))
+            row.notes[corner] = f"each of {len(values)} samples" if len(set(values)) == 1 else \
+                f"worst of {len(values)} samples, {number(min(values))} to {number(max(values))}"
 
 
 # Margins
@@ -187,6 +232,13 @@ def limit(row):
     return f"at least {number(row.low)}" if row.low is not None else f"at most {number(row.high)}"
 
 
+def value_text(row, corner):
+    if corner not in row.values:
+        return "not measured"
+    note = row.notes.get(corner)
+    return f"{number(row.values[corner])} ({note})" if note else number(row.values[corner])
+
+
 def worst_text(row, corners):
     found = worst(row)
     if found is None:
@@ -212,7 +264,7 @@ def readme_table(corners, rows, pending):
             if corner not in row.corners:
                 cells.append("")
             else:
-                cells.append(number(row.values[corner]) if corner in row.values else "not measured")
+                cells.append(value_text(row, corner))
         lines.append(f"| {label(row)} | {limit(row)} | {' | '.join(cells)} | {worst_text(row, corners)} | "
                      f"{status(row, pending)} |")
     return lines
@@ -234,9 +286,8 @@ def datasheet_tables(corners, rows, pending):
             if corner.name not in row.corners:
                 continue
             if corner.name in row.values:
-                value = row.values[corner.name]
-                lines.append(f"| {label(row)} | {number(value)} | {number(margin(row, value))} | "
-                             f"{row.netlists[corner.name]} |")
+                lines.append(f"| {label(row)} | {value_text(row, corner.name)} | "
+                             f"{number(margin(row, row.values[corner.name]))} | {row.netlists[corner.name]} |")
             else:
                 lines.append(f"| {label(row)} | not measured | | |")
     return lines

@@ -15,7 +15,7 @@ cap = "wcs"
 
 [[spec]]
 name = "gain_hi"
-figure = "ac_hi.gain"
+figure = "ac.gain"
 min = 170
 max = 230
 unit = "V/V"
@@ -49,3 +49,19 @@ figure = "model.gain_err_db"
 max = 0.5
 unit = "dB"
 about = "model against transistors"
+
+[[spec]]
+name = "thr_spread"
+figure = "mc.thr_uv"
+samples = 3
+statistic = "sigma"
+max = 20
+unit = "uV"
+about = "threshold sigma"
+
+[[spec]]
+name = "mc_confirm"
+figure = "mc.confirm"
+samples = 3
+min = 1
+about = "each sample detects its 1.1 times beat"
