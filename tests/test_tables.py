@@ -60,7 +60,7 @@ def test_datasheet_agrees_with_readme():
     assert "| det_pulses | 12 | -6 | extracted |" in datasheet
     assert "| model_gain (dB) | not measured | | |" in datasheet
     assert "8 (ss_cold)" in readme and "| gain_hi (V/V) | midband gain at 120 Hz | 170 to 230 | 8 (ss_cold) | met |" in datasheet
-    assert "#### ss_cold: mos_ss, 2.7 V, 0 C, wcs passives" in datasheet
+    assert "### ss_cold: mos_ss, 2.7 V, 0 C, wcs passives" in datasheet
 
 
 @pytest.mark.parametrize("name, words", [
@@ -94,7 +94,7 @@ def test_update_replaces_only_the_generated_block(tmp_path):
     assert "old table" not in text
     assert text.startswith("# Title\n\nText before.") and text.endswith("Text after.\n")
     assert "Figures of a test run." in text and "| gain_hi (V/V) | 170 to 230 | 201.8 | 178 |" in text
-    assert "#### tt" in datasheet.read_text()
+    assert "### tt" in datasheet.read_text()
 
 
 def test_update_needs_its_markers(tmp_path, capsys):

@@ -271,7 +271,7 @@ def readme_table(corners, rows, pending):
 
 
 def passives(corner):
-    return "typical" if corner.passives == "typical" else f"{corner.passives} passives"
+    return f"{corner.passives} passives"
 
 
 def datasheet_tables(corners, rows, pending):
@@ -279,7 +279,7 @@ def datasheet_tables(corners, rows, pending):
     for row in rows.values():
         lines.append(f"| {label(row)} | {row.about} | {limit(row)} | {worst_text(row, corners)} | {status(row, pending)} |")
     for corner in corners:
-        lines += ["", f"#### {corner.name}: mos_{corner.process}, {number(corner.vdd)} V, {number(corner.temp)} C, "
+        lines += ["", f"### {corner.name}: mos_{corner.process}, {number(corner.vdd)} V, {number(corner.temp)} C, "
                       f"{passives(corner)}", "",
                   "| row | value | margin | netlist |", "|---|---|---|---|"]
         for row in rows.values():

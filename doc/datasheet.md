@@ -119,7 +119,7 @@ Figures of the sign-off run of .ci/run on a clean clone of commit 16fa7e0 (2026-
 | amp_shift_hi (mV) | AOUT's mean under a 400 mV sine at 120 Hz against its rest, amplifier alone, high range | -5 to 5 | 1.398 (ff_hot) | met |
 | amp_shift_lo (mV) | AOUT's mean under a 400 mV sine at 120 Hz against its rest, amplifier alone, low range | -5 to 5 | 1.521 (ff_hot) | met |
 
-#### tt: mos_tt, 3 V, 27 C, typical
+### tt: mos_tt, 3 V, 27 C, typical passives
 
 | row | value | margin | netlist |
 |---|---|---|---|
@@ -160,7 +160,7 @@ Figures of the sign-off run of .ci/run on a clean clone of commit 16fa7e0 (2026-
 | amp_shift_hi (mV) | 1.226 | 3.774 | schematic |
 | amp_shift_lo (mV) | 0.4397 | 4.56 | schematic |
 
-#### ss_cold: mos_ss, 2.7 V, 0 C, wcs passives
+### ss_cold: mos_ss, 2.7 V, 0 C, wcs passives
 
 | row | value | margin | netlist |
 |---|---|---|---|
@@ -193,7 +193,7 @@ Figures of the sign-off run of .ci/run on a clean clone of commit 16fa7e0 (2026-
 | amp_shift_hi (mV) | 1.384 | 3.616 | schematic |
 | amp_shift_lo (mV) | 0.2893 | 4.711 | schematic |
 
-#### ss_hot: mos_ss, 2.7 V, 70 C, wcs passives
+### ss_hot: mos_ss, 2.7 V, 70 C, wcs passives
 
 | row | value | margin | netlist |
 |---|---|---|---|
@@ -226,7 +226,7 @@ Figures of the sign-off run of .ci/run on a clean clone of commit 16fa7e0 (2026-
 | amp_shift_hi (mV) | 2.625 | 2.375 | schematic |
 | amp_shift_lo (mV) | 1.979 | 3.021 | schematic |
 
-#### ff_hot: mos_ff, 3.3 V, 70 C, bcs passives
+### ff_hot: mos_ff, 3.3 V, 70 C, bcs passives
 
 | row | value | margin | netlist |
 |---|---|---|---|
