@@ -248,12 +248,13 @@ def detection(runs, corner, out, points, beats, seed):
         axis.semilogx(amplitudes * 1e6, rate, color=COLOURS[range_name], label=f"{words}, model")
         for name, measured_range, peak, value in measured:
             if measured_range == range_name:
-                axis.semilogx([peak * 1e6], [value], MARKERS.get(name, "x"), color=COLOURS[range_name], fillstyle="none",
-                              label=f"{words}, transistors, {name}")
+                axis.semilogx([peak * 1e6], [value], MARKERS.get(name, "x"), color=COLOURS[range_name], fillstyle="none")
+    for name in corners():
+        axis.plot([], [], MARKERS.get(name, "x"), color="0.3", fillstyle="none", label=f"transistors, {name}")
     axis.set_xlabel("beat peak at the electrode (uV)")
     axis.set_ylabel("beats detected once")
     axis.set_ylim(-0.05, 1.05)
-    axis.legend(fontsize=6, ncol=2)
+    axis.legend(fontsize=7, loc="center right")
     axis.grid(True, which="both", linewidth=0.3)
     save(fig, out / "detection.png")
 
