@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 include mk/netlist.mk
 
-.PHONY: all deps tb ac noise thd mc startup tbn-seeds crossings model layout pex datasheet tables steps cputime test check signoff clean
+.PHONY: all deps tb ac noise thd mc startup tbn-seeds crossings model model-params model-records layout pex datasheet tables steps cputime test check signoff clean
 
 all: netlist
 
@@ -55,9 +55,26 @@ tbn-seeds: deps netlist layout
 crossings: deps netlist
 	$(PYTHON) tools/crossings.py
 
-model:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+# The model at one corner, from the last model bench run there (build/model/CORNER.json);
+# make model-params runs that bench first
+BEATS ?= 5000
+MODEL_AMP = $(if $(AMP),$(AMP),$(if $(filter lo,$(RANGE)),1.2m,300u))
+model: deps
+	$(PYTHON) -m andelo.model --range $(RANGE) --amp $(MODEL_AMP) --beats $(BEATS) --corner $(CORNER)
+
+model-params: deps netlist layout
+	$(SIM) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+
+# Detection rate against amplitude and dynamic range at every corner in both ranges, from the model
+CORNERS = tt ss_cold ss_hot ff_hot
+model-records: deps
+	@mkdir -p build/model && : > build/model/records.txt
+	@status=0; for corner in $(CORNERS); do for range in hi lo; do \
+	  amp=$$( [ $$range = hi ] && echo 300u || echo 1.2m ); \
+	  { echo "== $$corner, range $$range"; \
+	    $(PYTHON) -m andelo.model --range $$range --amp $$amp --beats $(BEATS) --corner $$corner; \
+	  } >> build/model/records.txt 2>/dev/null || { echo "model: $$corner, range $$range failed" >&2; status=1; }; \
+	done; done; cat build/model/records.txt; exit $$status
 
 # The drawn filter core. Magic exits 0 on a script error, so the GDS is checked.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

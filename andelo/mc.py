@@ -11,10 +11,7 @@ by the beat gain it is the beat amplitude that just trips. One transient from th
 last state (its node voltages held as initial conditions) confirms: a beat of 1.1 times that
 amplitude gives exactly one pulse, and one of 0.9 times gives none.
 
-The sweeps run in the same ngspice session as the operating point, so their first point starts
-from its solution; a sample whose sweeps lose their branch there runs them again on their own
-decks (sample 29's sweeps alone took about 12 minutes of gmin stepping, and 2.7 minutes in all in
-the operating point's session, with the same trip to 0.1 uV). The sweeps are left out where the gain is not the channel's, since from a dead state each of
+The sweeps are left out where the gain is not the channel's, since from a dead state each of
 their points falls back to a transient operating point of its own (one sample ran for 14 minutes
 before it was stopped).
 """
@@ -200,26 +197,13 @@ SWEEP_DECKS = ((CHAIN_UNSHUNTED, ".options reltol=1e-4\n" + LINEAR + "\n.options
                (CHAIN_UNSHUNTED, SMALL_SIGNAL + SWEEP_ITERATIONS, ""))
 
 
-# VTH down from above AOUT's rest through the trip, then up from below it through the release.
-# The levels follow an op that has set aout_rest, while its plot is still the current one.
-SWEEP_LEVELS = f"""let top = aout_rest + {SWEEP[0]}
-let bottom = aout_rest - {SWEEP[0]}
-let release_top = aout_rest + {RELEASE_TOP}
-set top = $&top
-set bottom = $&bottom
-set release_top = $&release_top"""
-SWEEP_LINES = f"""dc Vth $top $bottom {-SWEEP[1]}
-wrdata sweep.txt v(det) v(vdd)
-dc Vth $bottom $release_top {RELEASE_STEP}
-wrdata release.txt v(det) v(vdd)"""
-
-
 def sweeps(folder, rest):
     """Sweep VTH down through the trip and up through the release, from the sample's operating point.
 
     Writes sweep.txt and release.txt. Only the deck that reaches its end counts, as in power_up.
     """
     folder = Path(folder)
+    span, step = SWEEP
     operating = "\n".join(node_voltages(folder / "operating.txt", ".nodeset"))
     for attempt, (chain, options, recovery) in enumerate(SWEEP_DECKS, 1):
         name = f"mc_sweep_{attempt}"
@@ -235,8 +219,16 @@ Vth VTH MID dc {{dth}}
 op
 let aout_rest = v(aout) - v(mid)
 echo sweep_rest = $&aout_rest
-{SWEEP_LEVELS}
-{SWEEP_LINES}
+let top = aout_rest + {span}
+let bottom = aout_rest - {span}
+let release_top = aout_rest + {RELEASE_TOP}
+set top = $&top
+set bottom = $&bottom
+set release_top = $&release_top
+dc Vth $top $bottom {-step}
+wrdata sweep.txt v(det) v(vdd)
+dc Vth $bottom $release_top {RELEASE_STEP}
+wrdata release.txt v(det) v(vdd)
 .endc""", chain=chain), folder)
             break
         except SimulationError:
@@ -249,41 +241,6 @@ echo sweep_rest = $&aout_rest
     if abs(printed(log, "sweep_rest") - rest) > START_TOLERANCE:
         raise StateError(f"the sweeps start with AOUT {printed(log, 'sweep_rest') * 1e3:.4g} mV from MID, "
                          f"not at its rest of {rest * 1e3:.4g} mV")
-
-
-def levels(folder):
-    """The comparator's trip and release (VTH - MID) from sweep.txt and release.txt."""
-    sweep, (det, supply) = read_wrdata(Path(folder) / "sweep.txt", 2, falling=True)
-    trip = trip_level(sweep, det, supply)
-    sweep, (det, supply) = read_wrdata(Path(folder) / "release.txt", 2)
-    return trip, release_level(sweep, det, supply)
-
-
-def point_deck(nodesets, swept):
-    """The operating point from the power-up's nodesets, the chain's response, and with `swept` the VTH sweeps."""
-    return corner_deck(f"""* mc: operating point and response{', then the VTH sweeps' if swept else ''}, high range
-.param range_level=1
-Vsig ESIG VREF dc 0 ac 1
-Vth VTH MID dc {{dth}}
-{nodesets}
-{SMALL_SIGNAL}{SWEEP_ITERATIONS if swept else ''}
-.control
-op
-wrnodev operating.txt
-let aout_rest = v(aout) - v(mid)
-let servo_b = v(aout) - v(vref)
-let det_level = v(det) / v(vdd)
-echo aout_rest = $&aout_rest
-echo servo_b = $&servo_b
-echo det_level = $&det_level
-{SWEEP_LEVELS if swept else ''}
-ac dec 20 0.1 20k
-let response = v(aout) - v(vref)
-let magnitude = mag(response)
-meas ac chain_gain find magnitude at=120
-wrdata response.txt real(response) imag(response)
-{SWEEP_LINES if swept else ''}
-.endc""", chain=CHAIN_UNSHUNTED)
 
 
 def settled_state(folder):
@@ -308,17 +265,29 @@ def main():
         settle_trips = int(np.sum(settle_edges >= SETTLED_FROM))
         print(f"settle_peak_mv = {peak * 1e3:.6g}")
         print(f"settle_det_trips = {settle_trips}")
-        try:
-            log = run("mc_point", point_deck(nodesets, swept=True), folder)
-            swept = True
-        except SimulationError:
-            print("mc: the operating point's session ended early (mc_point.log), so the operating point runs "
-                  "again alone and the VTH sweeps on their own decks", file=sys.stderr)
-            log = run("mc_point_alone", point_deck(nodesets, swept=False), folder)
-            swept = False
+        log = run("mc_point", corner_deck(f"""* mc: operating point and response, high range
+.param range_level=1
+Vsig ESIG VREF dc 0 ac 1
+Vth VTH MID dc {{dth}}
+{nodesets}
+{SMALL_SIGNAL}
+.control
+op
+wrnodev operating.txt
+let aout_rest = v(aout) - v(mid)
+let servo_b = v(aout) - v(vref)
+let det_level = v(det) / v(vdd)
+echo aout_rest = $&aout_rest
+echo servo_b = $&servo_b
+echo det_level = $&det_level
+ac dec 20 0.1 20k
+let response = v(aout) - v(vref)
+let magnitude = mag(response)
+meas ac chain_gain find magnitude at=120
+wrdata response.txt real(response) imag(response)
+.endc""", chain=CHAIN_UNSHUNTED), folder)
         if "Transient op" in log:
-            raise StateError("ngspice fell back to a transient operating point in the operating point or a VTH sweep: "
-                             "the state is not the channel's")
+            raise StateError("ngspice fell back to a transient operating point: the state is not the channel's")
         gain = check_chain_gain(printed(log, "chain_gain"), log)
         rest, servo_b = printed(log, "aout_rest"), printed(log, "servo_b")
         if printed(log, "det_level") > 0.5:
@@ -334,18 +303,11 @@ def main():
         check_chain_gain(midband(frequency, response), log)
         per_beat = beat_gain(frequency, response)
 
-        if not swept:
-            sweeps(folder, rest)
-        try:
-            trip, release = levels(folder)
-        except WaveformError as error:
-            if not swept:
-                raise
-            # at the small-signal decks' reltol Newton can lose the DET-high branch within a sweep
-            print(f"mc: {error} in the operating point's session, so the VTH sweeps run again on their own decks",
-                  file=sys.stderr)
-            sweeps(folder, rest)
-            trip, release = levels(folder)
+        sweeps(folder, rest)
+        sweep, (det, supply) = read_wrdata(folder / "sweep.txt", 2, falling=True)
+        trip = trip_level(sweep, det, supply)
+        sweep, (det, supply) = read_wrdata(folder / "release.txt", 2)
+        release = release_level(sweep, det, supply)
         amplitude = threshold(dth, trip, per_beat)
         # AOUT levels above VREF at which DET trips and releases with VTH in its place
         aout_trip = dth + servo_b - trip

@@ -419,7 +419,7 @@ class TestMcConfirmStart:
     """A sample whose operating point or confirming run leaves the state its power-up reached is refused."""
 
     def recorded(self, tmp_path, monkeypatch, start_offset, det_level=1e-10, settled=-1e-3, det_end=0.0,
-                 sweep_rest=-1e-3, sweep_note="", sweep_stops=0, point_fails=False, branch_lost=False):
+                 sweep_rest=-1e-3, sweep_note="", sweep_stops=0):
         for name, value in (("DIR", str(tmp_path)), ("DTH", "0.014"), ("VDD", "3.0"), ("IBIAS", "2e-08"),
                             ("HEADER", str(tmp_path / "header.spice")), ("NETLIST", str(tmp_path / "cells.spice"))):
             monkeypatch.setenv(f"SIGNOFF_{name}", value)
@@ -440,21 +440,15 @@ class TestMcConfirmStart:
             "confirm.txt": "\n".join(f"{t} 0 {t} 3.0 {t} {a} {t} 1.5" for t, a in zip(time, aout)),
         }
         point = f"aout_rest = -0.001\nservo_b = -0.001\ndet_level = {det_level}\nchain_gain = 221.0\n"
-        logs = {"mc_point": point, "mc_point_alone": point, "mc_sweep": f"{sweep_note}sweep_rest = {sweep_rest}\n",
-                "mc_confirm": ""}
+        logs = {"mc_point": point, "mc_sweep": f"{sweep_note}sweep_rest = {sweep_rest}\n", "mc_confirm": ""}
         self.decks = []
 
         def run(name, deck, folder):
             self.decks.append(deck)
             if name.startswith("mc_sweep") and int(name[-1]) <= sweep_stops:
                 raise spice.SimulationError(f"{name}: ngspice failed: doAnalyses: DC:  Timestep too small")
-            if name == "mc_point" and point_fails:
-                raise spice.SimulationError(f"{name}: ngspice failed: doAnalyses: DC:  Timestep too small")
             for file_name, text in files.items():
                 (folder / file_name).write_text(text)
-            if name == "mc_point" and branch_lost:
-                # Newton back on the DET-low branch at the release sweep's first point
-                (folder / "release.txt").write_text("\n".join(f"{x} 0.0 {x} 3.0" for x in rising))
             return logs[name.rstrip("_12")]
         monkeypatch.setattr(mc, "run", run)
         monkeypatch.setattr(mc, "power_up", quiet_power_up(settled, det_end))
@@ -502,17 +496,17 @@ class TestMcConfirmStart:
         assert "end of the power-up" in capsys.readouterr().err
 
     def test_sweeps_from_another_state_are_refused(self, tmp_path, monkeypatch, capsys):
-        self.recorded(tmp_path, monkeypatch, 0.0, sweep_rest=0.0005, point_fails=True)
+        self.recorded(tmp_path, monkeypatch, 0.0, sweep_rest=0.0005)
         assert mc.main() == 1
         assert "the sweeps start with AOUT" in capsys.readouterr().err
 
     def test_sweep_fallback_is_refused(self, tmp_path, monkeypatch, capsys):
-        self.recorded(tmp_path, monkeypatch, 0.0, sweep_note="Note: Transient op started\n", point_fails=True)
+        self.recorded(tmp_path, monkeypatch, 0.0, sweep_note="Note: Transient op started\n")
         assert mc.main() == 1
         assert "VTH sweeps fell back" in capsys.readouterr().err
 
     def test_sweeps_that_stop_run_again_on_the_small_signal_deck(self, tmp_path, monkeypatch, capsys):
-        self.recorded(tmp_path, monkeypatch, 0.0, sweep_stops=1, point_fails=True)
+        self.recorded(tmp_path, monkeypatch, 0.0, sweep_stops=1)
         assert mc.main() == 0
         sweeps = [deck for deck in self.decks if "comparator trip and release" in deck]
         assert len(sweeps) == 2
@@ -525,37 +519,7 @@ class TestMcConfirmStart:
         assert "thr_uv = " in captured.out
 
     def test_sweeps_stopping_twice_fail(self, tmp_path, monkeypatch, capsys):
-        self.recorded(tmp_path, monkeypatch, 0.0, sweep_stops=2, point_fails=True)
+        self.recorded(tmp_path, monkeypatch, 0.0, sweep_stops=2)
         assert mc.main() == 1
         captured = capsys.readouterr()
         assert "Timestep too small" in captured.err and "thr_uv" not in captured.out
-
-    def test_sweeps_run_in_the_operating_points_session(self, tmp_path, monkeypatch, capsys):
-        self.recorded(tmp_path, monkeypatch, 0.0)
-        assert mc.main() == 0
-        point = self.decks[0]
-        # the sweep levels come from the op's plot, before the ac analysis makes its own
-        assert point.index("\nop\n") < point.index("set top = $&top") < point.index("ac dec") \
-            < point.index("dc Vth $top $bottom -0.0001") \
-            < point.index("dc Vth $bottom $release_top 0.0002")
-        assert "itl2=500" in point
-        assert not any("comparator trip and release" in deck for deck in self.decks)
-        assert "run again" not in capsys.readouterr().err
-
-    def test_point_deck_alone_has_no_sweep(self, tmp_path, monkeypatch):
-        self.recorded(tmp_path, monkeypatch, 0.0)
-        deck = mc.point_deck(".nodeset v(aout) = 1.5", swept=False)
-        assert "dc Vth" not in deck and "itl2" not in deck and "ac dec 20 0.1 20k" in deck
-
-    def test_a_lost_branch_runs_the_sweeps_again_on_their_own_decks(self, tmp_path, monkeypatch, capsys):
-        self.recorded(tmp_path, monkeypatch, 0.0, branch_lost=True)
-        assert mc.main() == 0
-        captured = capsys.readouterr()
-        assert "already low at the bottom of the release sweep" in captured.err and "run again" in captured.err
-        assert sum("comparator trip and release" in deck for deck in self.decks) == 1
-        assert float(captured.out.split("hysteresis_mv = ")[1].split()[0]) == pytest.approx(6.5, abs=0.15)
-
-    def test_a_lost_branch_twice_fails(self, tmp_path, monkeypatch, capsys):
-        self.recorded(tmp_path, monkeypatch, 0.0, branch_lost=True, sweep_stops=2)
-        assert mc.main() == 1
-        assert "thr_uv" not in capsys.readouterr().out

@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -249,3 +250,22 @@ class TestMeasurements:
         assert gm == pytest.approx(280e-12, rel=1e-4)
         assert sorted(found) == pytest.approx(sorted(poles), rel=1e-3)
         assert error < 1e-4
+
+
+class TestPlantedGainInFault:
+    """The planted gain_in fault moves the model's unit count, and so its gain, with the chain's."""
+
+    def test_patch_leaves_four_input_units(self, tmp_path):
+        import shutil
+        import subprocess
+        from andelo.model.netlist import Netlist
+        root = Path(__file__).resolve().parent.parent
+        (tmp_path / "cells").mkdir()
+        shutil.copy(root / "cells" / "gain_in.spice", tmp_path / "cells")
+        before = Netlist([tmp_path / "cells" / "gain_in.spice"]).count("gain_in", "ota_narrow", INP="INP", INN="INN",
+                                                                        OUT="OUT")
+        subprocess.run(["git", "apply", str(root / "tests" / "faults" / "gain_in_unit_short.patch")], cwd=tmp_path,
+                       check=True)
+        after = Netlist([tmp_path / "cells" / "gain_in.spice"]).count("gain_in", "ota_narrow", INP="INP", INN="INN",
+                                                                       OUT="OUT")
+        assert (before, after) == (5, 4)

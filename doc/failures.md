@@ -810,3 +810,17 @@ of the earlier sign-off run. The whole CI has not been run on that fix yet. The 
 29's sweeps on the small-signal deck (about 12 minutes of gmin stepping) set its end. Running the
 sweeps in the same ngspice session as the sample's operating point took 2.7 minutes for sample 29,
 with the same trip to 0.1 uV; that is not built yet.
+
+### mc's sweeps in the operating point's session
+To cut the wall time that mismatch sample 29 sets, the VTH sweeps were run in the same ngspice
+session as the sample's operating point and .ac (small-signal options, 500 iterations a sweep
+point). In the first build the sweep levels were computed after the .ac analysis, whose plot no
+longer holds `aout_rest`, so every sample's combined deck failed and fell back to the separate
+decks (`.ci/run` on a clean clone of commit 16fa7e0). With the levels taken from the op's plot,
+sample 29's combined deck ran in 4.2 minutes (the CI machine shared with three other simulation
+jobs) and gave the trip of the separate decks to 0.05 uV (-0.7534 mV), but its release sweep lost
+the DET-high branch at 0.50 mV where the separate decks release at 5.50 mV: 1.25 mV of hysteresis
+against the 6.25 mV of the separate decks and the comparator bench. Moving the .ac after the
+sweeps gave the same wrong release, and the release sweep alone at a reltol of 1e-4 fell into gmin
+stepping. The combined deck was taken out again, so mc runs its sweeps on their own decks and
+sample 29's gmin stepping still sets mc's end.
