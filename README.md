@@ -148,12 +148,16 @@ extracted filter core).
 | `make thd AMP=8m RANGE=lo` | THD at AOUT of a 120 Hz sine, by FFT over six whole periods, and AOUT's mean shift under it | 0.264%, +2.59 mV (117 s) |
 | `make mc` | the input-referred threshold of 30 fixed-seed mismatch samples and their confirming beats | not run here (about 110 core-minutes in CI) |
 | `make layout pex` | the drawn filter core, then DRC, LVS, extraction and the filter corners on it at every corner | SIGNOFF PASS, 93,078 um2 (25 s) |
-| `python -m andelo.model --range hi --amp 300u --beats 5000` | detection rate against amplitude and the dynamic range, from the model | not built yet |
+| `python -m andelo.model --range hi --amp 300u --beats 5000` (`make model`) | from the last model bench run at the corner (build/model/CORNER.json, `--corner`, or `--fresh` to run it first): the fraction of beats detected exactly once against amplitude, and the dynamic range | at tt, 198.5 uV to 2 mV, 20.1 dB; half the beats detected near 150 uV (9 s) |
+| `make model-params`, `make model-records` | the model bench at one corner; the model's detection rate and dynamic range at every corner in both ranges (build/model/records.txt, recorded in the datasheet) | (80 s) |
 | `make startup`, `make tbn-seeds` | the start-up time; the noisy detection run with eight seeds (outside CI) | |
 | `make tables RUN="..."`, `make datasheet RUN="..."` | the README's and the datasheet's tables, then the datasheet's curves, from build/signoff/andelo (SIGNOFF_OUT) | |
 
-`python -m andelo.model` (`make model`) is not built yet and says so. Every target installs the
-Python packages of requirements.txt with pip on first use.
+The model's figures above use the parameters that the model bench wrote in the sign-off run on a
+clean clone of commit fba8a56. An unknown range, a negative or unparsable amplitude, zero beats
+or a missing or garbled parameter file stop the command with an error and exit status 2 or 1.
+`python3 tools/bench_model.py` times 5000 beats at one amplitude: 3.9 s on one core. Every target
+installs the Python packages of requirements.txt with pip on first use.
 
 The project needs `signoff`, the sign-off tool of this workplace (`signoff help`). Only its last
 line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the

@@ -272,13 +272,54 @@ noise bench's .noise run (schematic with the extracted filter core). The shaded 
 200 Hz, is the one the noise row integrates. Outside the passband the input-referred density
 rises because the gain falls.
 
-The gain and phase of the chain against frequency in both ranges (`gain_phase.png`), THD against
-amplitude (`thd.png`) and the detection rate against amplitude (`detection.png`) each put the
-model's curve beside the transistor-level points. They are not drawn yet, because the model
-(`python -m andelo.model`) and its bench are not in this tree, and `make datasheet` fails on them
-until they are. The transistor points are already in the tables: THD at 2 mV (high range) and
-8 mV (low range), and the detection benches at 300 uV, 75 uV and 200 uV (high range) and 1.2 mV,
-300 uV and 8 mV (low range).
+![gain and phase against frequency](gain_phase.png)
+
+The chain's gain and phase from ELECP-ELECN to AOUT in both ranges at tt: the transistor-level .ac
+of the model bench (schematic with the extracted filter core, from a settled operating point) and
+the model's transfer function beside it. The model's midband gain sits 0.07 to 0.08 dB under the
+transistors at every corner (row model_gain), and its -3 dB corners within 0.4 Hz (lower) and 1.2 Hz
+(upper) of the transistors' at tt (model bench of the same run).
+
+![THD against amplitude](thd.png)
+
+THD at AOUT for a 120 Hz sine at tt. The curves are the model's, whose only distortion is stage B's
+load curve (the wide unit's DC transfer from the model bench). The two points are the
+transistor-level THD decks at 2 mV (high range) and 8 mV (low range), 0.27% and 0.26%. The model
+reads about 0.08% there, a factor of three low, because it leaves out the distortion of stage A,
+gain_in and servo B (pending list, model_thd). Both curves rise steeply where AOUT's 400 mV swing is
+exceeded, above about 2.5 mV (high range) and 9 mV (low range).
+
+![detection rate against amplitude](detection.png)
+
+The fraction of beats detected exactly once against the beat's peak, from the model at tt (1000
+beats an amplitude, seed 1, with the channel's noise, as `make datasheet` draws it), and the transistor-level detection benches
+at every corner (6 beats each). Half the beats are detected near 150 uV in the high range and
+600 uV in the low range in the model.
+
+### Model records
+
+`make model-records` runs `python -m andelo.model` at every corner in both ranges (5000 beats an
+amplitude, seed 1) from the parameters of the model bench of the sign-off run on a clean clone of
+commit fba8a56, and writes build/model/records.txt. The dynamic range is the span of amplitudes
+detected exactly once in at least 99% of beats, from the sweep around the threshold up to the
+largest event (2 mV in the high range, 8 mV in the low range).
+
+| corner | high range | low range |
+|---|---|---|
+| tt | 198.5 uV to 2 mV, 20.1 dB | 682 uV to 8 mV, 21.4 dB |
+| ss_cold | 190.5 uV to 2 mV, 20.4 dB | 659.2 uV to 8 mV, 21.7 dB |
+| ss_hot | 192.9 uV to 2 mV, 20.3 dB | 656.8 uV to 8 mV, 21.7 dB |
+| ff_hot | 206.6 uV to 1.931 mV, 19.4 dB | 707.6 uV to 8 mV, 21.1 dB |
+
+In the model the high range's largest event, 2 mV, is detected exactly once in fewer than 99% of
+beats at ff_hot, so the span ends at 1.93 mV there. The cause of the extra DET edges in
+those beats has not been traced. No transistor-level bench drives 2 mV beats in the
+high range, so this is a model record only. Its low end, 198.5 uV at tt, lies just under the
+specification's smallest high-range event of 200 uV, which the transistor-level tb200_hi detects
+in 6 of 6 beats at every corner.
+
+`python3 tools/bench_model.py` times the model: 5000 beats of 300 uV at tt took 3.9 s on one
+core.
 
 ## Layout
 
