@@ -92,8 +92,10 @@ pex: layout netlist
 	@cat build/signoff/bpf_core/spec/table.md
 
 # Picture for the docs (committed)
+# the kit tools' Python, which has the klayout module
+PYTHON_EXE ?= python3
 doc/layout.png: build/gds/bpf_core.gds layout/picture.py
-	$(PYTHON) layout/picture.py $< $@
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 # The datasheet's curves and tables and the README's results table, from one sign-off run:
 # make datasheet RUN="words naming the run" [SIGNOFF_OUT=build/signoff/andelo]
