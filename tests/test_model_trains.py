@@ -8,18 +8,7 @@ from scipy import signal
 from andelo import beats
 from andelo.model import __main__ as command
 from andelo.model import distortion, trains
-
-
-@dataclasses.dataclass
-class Channel:
-    range_name: str
-    transfer: control.TransferFunction
-    noise_frequency: np.ndarray
-    noise_density: np.ndarray
-    trip: float
-    release: float
-    output_linear: np.ndarray
-    output_actual: np.ndarray
+from andelo.model.stages import Channel
 
 
 def stand_in(range_name="hi", density=0.6e-6):

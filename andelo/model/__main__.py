@@ -27,21 +27,22 @@ def amplitude(text):
     return value
 
 
-def count(text):
+def whole(text):
     try:
-        value = int(text)
+        return int(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+
+
+def count(text):
+    value = whole(text)
     if value < 1:
         raise argparse.ArgumentTypeError(f"{text!r}: give at least one beat")
     return value
 
 
 def seed(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    value = whole(text)
     if value < 0:
         raise argparse.ArgumentTypeError(f"{text!r}: the seed must not be negative")
     return value

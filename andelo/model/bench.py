@@ -452,7 +452,7 @@ def compare(parameters, folder):
             figures[f"{stage}_err_{name}_db"] = 20 * np.log10(
                 at_120(dense, np.abs(stages.response(system, dense))) / at_120(frequency, np.abs(chain_stages[stage])))
     figures["gain_err_db"] = max(errors)
-    # the brief's unsuffixed figures are the high range's
+    # unsuffixed figures are the high range's
     for key in ("model_gain", "chain_gain", "model_f_lo_hz", "chain_f_lo_hz", "model_f_hi_hz", "chain_f_hi_hz",
                 "model_vn_uvrms", "chain_vn_uvrms"):
         figures[key] = figures[f"{key}_hi"]

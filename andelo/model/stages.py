@@ -25,8 +25,8 @@ S = polynomial(1.0, 0.0)
 def transfer(numerator, denominator):
     """A TransferFunction from numpy polynomials, normalised to a monic denominator."""
     numerator, denominator = np.poly1d(numerator), np.poly1d(denominator)
-    lead = denominator.coeffs[0]
-    return control.TransferFunction(numerator.coeffs / lead, denominator.coeffs / lead)
+    leading = denominator.coeffs[0]
+    return control.TransferFunction(numerator.coeffs / leading, denominator.coeffs / leading)
 
 
 def scalars(*values):
