@@ -20,7 +20,15 @@ def make(values="values.csv"):
 def readme_rows():
     corners, rows, pending = make()
     lines = tables.readme_table(corners, rows, pending)
-    return {line.split(" | ")[0].lstrip("| ").split(" ")[0]: line.strip("|").split(" | ") for line in lines[2:]}
+    # the last column, the netlist, is left out so that margin and status stay last
+    return {line.split(" | ")[0].lstrip("| ").split(" ")[0]: line.strip("|").split(" | ")[:-1] for line in lines[2:]}
+
+
+def test_readme_rows_name_their_netlist():
+    corners, rows, pending = make()
+    lines = tables.readme_table(corners, rows, pending)
+    assert lines[0].endswith("| status | netlist |")
+    assert all(line.count("|") == lines[0].count("|") for line in lines)
 
 
 def test_margin_at_worst_corner_in_both_orders():

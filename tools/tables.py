@@ -117,7 +117,9 @@ def netlist(spec, row, where, label):
     if not cells.is_file():
         return label
     drawn = re.findall(r"(?m)^\* (\w+), extracted by", cells.read_text())
-    return f"{label}, {', '.join(drawn)} extracted" if drawn and label == "schematic" else label
+    named = f"{label}, {', '.join(drawn)} extracted" if drawn and label == "schematic" else label
+    # the model bench's figure sets the model against that netlist
+    return f"model against {named}" if bench == "model" else named
 
 
 def place(row, where, path, line):
@@ -256,8 +258,8 @@ def label(row):
 
 def readme_table(corners, rows, pending):
     names = [corner.name for corner in corners]
-    lines = [f"| row | limit | {' | '.join(names)} | margin (worst corner) | status |",
-             "|---|---|" + "---|" * len(names) + "---|---|"]
+    lines = [f"| row | limit | {' | '.join(names)} | margin (worst corner) | status | netlist |",
+             "|---|---|" + "---|" * len(names) + "---|---|---|"]
     for row in rows.values():
         cells = []
         for corner in names:
@@ -265,8 +267,9 @@ def readme_table(corners, rows, pending):
                 cells.append("")
             else:
                 cells.append(value_text(row, corner))
+        kinds = ", ".join(dict.fromkeys(row.netlists[corner] for corner in names if corner in row.netlists))
         lines.append(f"| {label(row)} | {limit(row)} | {' | '.join(cells)} | {worst_text(row, corners)} | "
-                     f"{status(row, pending)} |")
+                     f"{status(row, pending)} | {kinds or 'not measured'} |")
     return lines
 
 

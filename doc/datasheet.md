@@ -148,7 +148,7 @@ Figures of .ci/run on a clean clone of commit fba8a56 (2026-12-24).
 | idd_lo_stretch (uA) | 0.9798 | 0.02024 | schematic, bpf_core extracted |
 | stability (deg) | 66.07 | 6.07 | schematic, bpf_core extracted |
 | startup (ms) | 174.4 | 125.6 | schematic, bpf_core extracted |
-| model_gain (dB) | 0.08056 | 0.4194 | schematic, bpf_core extracted |
+| model_gain (dB) | 0.08056 | 0.4194 | model against schematic, bpf_core extracted |
 | det_lo_largest | 6 | 0 | schematic, bpf_core extracted |
 | aout_noise (mVrms) | 1.75 | 0.5504 | schematic, bpf_core extracted |
 | mc_confirm | 1 (each of 30 samples) | 0 | schematic, bpf_core extracted |
@@ -182,7 +182,7 @@ Figures of .ci/run on a clean clone of commit fba8a56 (2026-12-24).
 | det_lo_quarter | 0 | 0 | schematic, bpf_core extracted |
 | stability (deg) | 68.76 | 8.76 | schematic, bpf_core extracted |
 | startup (ms) | 173.4 | 126.6 | schematic, bpf_core extracted |
-| model_gain (dB) | 0.07426 | 0.4257 | schematic, bpf_core extracted |
+| model_gain (dB) | 0.07426 | 0.4257 | model against schematic, bpf_core extracted |
 | det_lo_largest | 6 | 0 | schematic, bpf_core extracted |
 | aout_noise (mVrms) | 1.605 | 0.6952 | schematic, bpf_core extracted |
 | bias_ratio (%) | 1.086 | 3.914 | schematic |
@@ -215,7 +215,7 @@ Figures of .ci/run on a clean clone of commit fba8a56 (2026-12-24).
 | det_lo_quarter | 0 | 0 | schematic, bpf_core extracted |
 | stability (deg) | 67.94 | 7.94 | schematic, bpf_core extracted |
 | startup (ms) | 187.8 | 112.2 | schematic, bpf_core extracted |
-| model_gain (dB) | 0.06799 | 0.432 | schematic, bpf_core extracted |
+| model_gain (dB) | 0.06799 | 0.432 | model against schematic, bpf_core extracted |
 | det_lo_largest | 6 | 0 | schematic, bpf_core extracted |
 | aout_noise (mVrms) | 1.815 | 0.485 | schematic, bpf_core extracted |
 | bias_ratio (%) | 1.492 | 3.508 | schematic |
@@ -248,7 +248,7 @@ Figures of .ci/run on a clean clone of commit fba8a56 (2026-12-24).
 | det_lo_quarter | 0 | 0 | schematic, bpf_core extracted |
 | stability (deg) | 64.34 | 4.34 | schematic, bpf_core extracted |
 | startup (ms) | 164.8 | 135.2 | schematic, bpf_core extracted |
-| model_gain (dB) | 0.08312 | 0.4169 | schematic, bpf_core extracted |
+| model_gain (dB) | 0.08312 | 0.4169 | model against schematic, bpf_core extracted |
 | det_lo_largest | 6 | 0 | schematic, bpf_core extracted |
 | aout_noise (mVrms) | 1.959 | 0.3413 | schematic, bpf_core extracted |
 | bias_ratio (%) | 3.144 | 1.856 | schematic |
