@@ -2,9 +2,10 @@
 
 Andelo is the sense channel of an implantable rhythm-management chip on IHP SG13G2 (sg13_hv MOS,
 cap_cmim, rhigh). It takes the electrode signal between ELECP and ELECN and puts out one logic
-pulse on DET per heartbeat, with a gain of 200 V/V (RANGE high, events from 200 uV) or 50 V/V
-(RANGE low, events up to 8 mV), from 2.7 to 3.3 V and 0 to 70 C, on 0.86 uA (high range) or 0.98 uA (low range) at tt
-(schematic with the extracted filter core, the sign-off run of Results).
+pulse on DET per heartbeat that is positive at ELECP against ELECN, with a gain of 200 V/V
+(RANGE high, events from 200 uV) or 50 V/V (RANGE low, events up to 8 mV), from 2.7 to 3.3 V and
+0 to 70 C, on 0.86 uA (high range) or 0.98 uA (low range) at tt (schematic with the extracted
+filter core, the sign-off run of Results).
 
 ```
           rhigh       gain_in            bpf (Gm-C biquad)           amp                          cmp
@@ -28,8 +29,9 @@ Each amplifier stage has a DC servo near 5 Hz that integrates its output against
 multiplied. Servo B, whose input swings 400 mV, is a symmetrical OTA on a plain weak-inversion
 pair, with both pair drains on NMOS diodes so that a large signal does not rectify. At power-up
 both servos are boosted: a node charged by a diode towards VDD switches extra tail current into
-them, and the boost fades as that node rises, so the channel settles in 165 to 188 ms and AOUT stays
-under VTH while it does (startup bench, the sign-off run of Results). Once the node is at VDD the boost draws no current.
+them, and the boost fades as that node rises, so the channel settles in 165 to 188 ms (startup
+bench, the sign-off run of Results). Once the node is at VDD the boost draws no current. DET is
+valid from 300 ms after the supply is up ([datasheet](doc/datasheet.md), Operating conditions).
 
 ## Results
 
@@ -97,10 +99,9 @@ The 30 mismatch samples have a mean threshold of 152 uV input-referred and a sig
 ignored its 0.9 times beat. tbn at tt injects 1.75 mVrms at the threshold, and Rice's formula
 expects 0.00055 false crossings in its run. Every detection run prints its DET edges before
 300 ms: in all 24 runs there are three rising edges, and the last edge falls 3.46 ms into the
-power-up, so DET does not switch while the channel settles. The smallest phase margin is servo B's
-at every corner. In the chain's THD decks AOUT's mean over the FFT window moves +3.8 mV (high
-range) and +2.6 mV (low range) at tt and +6.8 and +5.8 mV at ff_hot against its rest. No row
-judges that figure, and it is on the pending list.
+power-up. The smallest phase margin is servo B's at every corner. In the chain's THD decks AOUT's
+mean over the FFT window moves +3.8 mV (high range) and +2.6 mV (low range) at tt and +6.8 and
++5.8 mV at ff_hot against its rest. No row judges that figure, and it is on the pending list.
 
 ## Crossings
 

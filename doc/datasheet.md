@@ -3,8 +3,16 @@
 Andelo is the cardiac sense channel of an implantable rhythm-management chip, on IHP SG13G2 with
 sg13_hv MOS, cap_cmim and rhigh. It amplifies and band-limits the electrode signal between ELECP
 and ELECN and puts out one logic pulse on DET for every heartbeat whose peak crosses the threshold.
-A static RANGE pin sets the gain to 200 V/V (high range, for events from 200 uV) or 50 V/V (low
-range, for events up to 8 mV). The channel draws under 1 uA from a 2.7 to 3.3 V supply.
+DET marks beats that are positive at ELECP against ELECN. A beat of the other sign reaches AOUT
+only with its later lobe, so at tt beats of -300 uV (high range) and -1.2 mV (low range) peaked
+13.7 to 14.2 mV above VREF, against the 14 mV threshold, and gave no pulse. Larger beats of that
+sign were not simulated. A static RANGE pin sets the gain to 200 V/V (high range, for events from
+200 uV) or 50 V/V (low range, for events up to 8 mV). The channel runs from 2.7 to 3.3 V and draws
+0.86 uA (high range) or 0.98 uA (low range) at 3.0 V and 27 C, IBIAS included (rows idd_hi and
+idd_lo). The current follows the PTAT bias, so at 70 C the low range draws 1.12 to 1.13 uA at
+ss_hot, ff_hot and ff 2.7 V. The figures for beats of the other sign and at 70 C come from
+transistor-level runs outside CI (transients and operating points) on the circuit of commit
+fba8a56, schematic with the extracted filter core.
 
 ## Block diagram
 
@@ -39,7 +47,7 @@ input-referred threshold is therefore about 150 uV in the high range and 600 uV 
 |---|---|---|
 | VDD | supply | 2.7 to 3.3 V |
 | VSS | supply | ground and substrate |
-| ELECP | input | electrode tip, returned to VREF through half the source resistance |
+| ELECP | input | electrode tip, returned to VREF through half the source resistance. Beats are detected when positive here against ELECN |
 | ELECN | input | electrode ring, returned to VREF through half the source resistance |
 | VREF | input | mid-supply reference (VDD/2 through 10 kOhm), drives gates and capacitor plates only |
 | IBIAS | input | PTAT bias current drawn out of the pin, 20 nA at 27 C |
@@ -65,6 +73,20 @@ The corners are tt (mos_tt, 3.0 V, 27 C), ss_cold (mos_ss, 2.7 V, 0 C), ss_hot (
 70 C) and ff_hot (mos_ff, 3.3 V, 70 C). The resistors, capacitors and HBTs sit at their wcs corner
 with mos_ss and at bcs with mos_ff. Corners outside this set are run once a block by `make
 crossings`, and their results are in the README (Crossings).
+
+DET is valid from 300 ms after VDD reaches its level, at power-up and after any interruption of
+the supply. Before that it pulses without a beat, three times in the first 3.5 ms in every
+detection run of Electrical characteristics. Transients of the whole channel outside CI (circuit
+of commit fba8a56, schematic with the extracted filter core), with no signal at the electrode and
+the conditions above, gave these pulses:
+
+- 2 or 3 in the first milliseconds from the 100 us ramp, at every corner in both ranges, and 2
+  to 4 from a 10 us or a 20 ms ramp
+- 2 (tt) or 4 (ss_hot) more within 15 ms of the supply's return after a 2 ms drop to 0 V
+- one more, 10 to 41 ms into the power-up, in 11 of 24 mismatch samples (tt, high range, 100 us
+  ramp), while AOUT overshoots VREF by up to 36 mV
+
+No run gave a pulse without a beat from 300 ms on.
 
 ## Electrical characteristics
 
