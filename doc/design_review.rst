@@ -258,8 +258,7 @@ still fails; each open case is also on the pending list (signoff/pending).
      - mc prints AOUT's largest excursion from 15 ms on. Open: under the release level in 14 of
        30 samples after servo B's revision, the others at 8.3 to 36.7 mV in mc's 5 ms-ramp
        power-up (pending list, mc_settling). The startup bench, without mismatch, gives 3 to 5 mV.
-       With mismatch and the 100 us ramp, 11 of 24 samples (tt) pulse DET once 10 to 41 ms in,
-       so the datasheet gives DET as valid from 300 ms.
+       DET is given as valid from 300 ms after the supply is up (datasheet, Operating conditions).
    * - I2
      - Breakpoint windows through the settling span would take CI past 200 core-minutes.
      - High
