@@ -50,6 +50,12 @@ STOP = BELOW + 0.07
 # through both; with the train's 2 to 4.5 ms, sample 12's run stopped at its release. The 0.9
 # times beat must not switch DET and keeps corners 100 us apart.
 BEAT_EDGES = (2e-3, 6.5e-3)
+# A confirming run that stops at a DET edge is run again with corners EDGE_SPACING apart from
+# BEFORE_EDGE before its stop to AFTER_EDGE after it. Sample 20's run stopped at its 1.1 times
+# beat's release, 5.53 ms after onset, between corners 20 us apart; run again so, it reached its
+# end, and runs by hand with corners 5 and 10 us apart there gave the same trip and release to 0.15 us.
+EDGE_SPACING = 5e-6
+BEFORE_EDGE, AFTER_EDGE = 0.3e-3, 0.2e-3
 START_TOLERANCE = 1e-3
 REST_TOLERANCE = 2e-3
 
@@ -180,21 +186,32 @@ wrdata power_up.txt v(aout)-v(vref) v(det)/v(vdd)
     return "\n".join(sets), (time, aout, det)
 
 
-# The sweeps first run at the chain's reltol of 1e-4 with Newton alone (optran's first three
-# flags: Newton on, no gmin or source stepping, no transient fallback), and where Newton loses a
-# branch they run again on the small-signal decks' netlist and options. At 1e-3 Newton lost the
-# DET-high branch 1 mV past sample 2's trip and gmin stepping did not find it again, and a failing
-# point's gmin stepping and transient fallback cost up to 10 minutes (sample 10); at 1e-4 sample 5's
-# first point had not converged after 5 minutes of gmin stepping, while at 1e-3 it converges directly.
-# The first deck leaves out channel.spice for its KLU solver, with which Newton missed sample 1's
-# first point; its shunt capacitors and integration method play no part in a DC sweep. Both allow
-# 500 Newton iterations a sweep point instead of 50: with 50, sample 7's sweep on the small-signal
-# deck fell back to gmin stepping and a transient operating point at its last point after the trip
-# and stopped there after 240 s, where with 500 it ran through in 10 s.
+# The sweeps first run at the chain's reltol of 1e-4 with Newton alone (optran's first three flags:
+# Newton on, no gmin or source stepping, no transient fallback) on KLU, then on Sparse, and where
+# Newton loses a branch there too they run again on the small-signal decks' netlist and options.
+#
+# On Sparse (pivrel 1e-2) Newton does not settle at the filter's LP node, which at DC only the
+# output conductance of its integrator unit holds: at sample 29's first point at 1e-4, LP and the
+# nodes of the unit that feeds it back moved by up to 22 mV between the last two iterates. At 1e-3
+# that sample's trip sweep took about 300 iterations a point and stopped at its 23rd, and on the
+# small-signal deck it fell into gmin stepping point after point for over 30 minutes. On KLU, with
+# the same options and nodesets, its sweeps took 4 and 9 iterations a point, 23 s in all. KLU stops
+# where DET switches in some samples (Newton did not reach the other branch in 500 iterations: 5 of
+# 30) and at the first point in 4 of 30, which the later decks then take.
+#
+# At 1e-3 Newton lost the DET-high branch 1 mV past sample 2's trip and gmin stepping did not find
+# it again, and a failing point's gmin stepping and transient fallback cost up to 10 minutes (sample
+# 10); at 1e-4 sample 5's first point had not converged after 5 minutes of gmin stepping, while at
+# 1e-3 it converges directly. The decks leave out channel.spice: its shunt capacitors and
+# integration method play no part in a DC sweep. All allow 500 Newton iterations a sweep point
+# instead of 50: with 50, sample 7's sweep on the small-signal deck fell back to gmin stepping and a
+# transient operating point at its last point after the trip and stopped there after 240 s, where
+# with 500 it ran through in 10 s.
 SWEEP_ITERATIONS = "\n.options itl2=500"
-SWEEP_DECKS = ((CHAIN_UNSHUNTED, ".options reltol=1e-4\n" + LINEAR + "\n.options gminsteps=0 srcsteps=0" + SWEEP_ITERATIONS,
-                "optran 1 0 0 0 0 0"),
-               (CHAIN_UNSHUNTED, SMALL_SIGNAL + SWEEP_ITERATIONS, ""))
+NEWTON_ONLY = ".options reltol=1e-4\n" + LINEAR + "\n.options gminsteps=0 srcsteps=0" + SWEEP_ITERATIONS
+SWEEP_DECKS = (("KLU", CHAIN_UNSHUNTED, NEWTON_ONLY + "\n.options klu", "optran 1 0 0 0 0 0"),
+               ("Sparse", CHAIN_UNSHUNTED, NEWTON_ONLY, "optran 1 0 0 0 0 0"),
+               ("the small-signal deck", CHAIN_UNSHUNTED, SMALL_SIGNAL + SWEEP_ITERATIONS, ""))
 
 
 def sweeps(folder, rest):
@@ -205,7 +222,7 @@ def sweeps(folder, rest):
     folder = Path(folder)
     span, step = SWEEP
     operating = "\n".join(node_voltages(folder / "operating.txt", ".nodeset"))
-    for attempt, (chain, options, recovery) in enumerate(SWEEP_DECKS, 1):
+    for attempt, (_, chain, options, recovery) in enumerate(SWEEP_DECKS, 1):
         name = f"mc_sweep_{attempt}"
         try:
             log = run(name, corner_deck(f"""* mc: comparator trip and release, high range
@@ -234,7 +251,7 @@ wrdata release.txt v(det) v(vdd)
         except SimulationError:
             if attempt == len(SWEEP_DECKS):
                 raise
-            print(f"mc: the VTH sweeps ended early ({name}.log), so they run again on the small-signal deck",
+            print(f"mc: the VTH sweeps ended early ({name}.log), so they run again on {SWEEP_DECKS[attempt][0]}",
                   file=sys.stderr)
     if "Transient op" in log:
         raise StateError("a point of the VTH sweeps fell back to a transient operating point")
@@ -252,6 +269,51 @@ def settled_state(folder):
     AOUT followed by 8.6 mV, and the run stopped at 0.5 ms.
     """
     return "\n".join(node_voltages(Path(folder) / "settled.txt"))
+
+
+def edge_windows(stops):
+    """Windows of EDGE_SPACING corners around the times at which earlier confirming runs stopped."""
+    return [(max(stop - BEFORE_EDGE, 0.0), stop + AFTER_EDGE) for stop in sorted(set(stops))]
+
+
+def confirm_run(folder, probe, times):
+    """The confirming transient from the power-up's last state; writes confirm.txt.
+
+    A run that stops is run again with close corners around its stop, as power_up does; one that
+    stops again inside such a window, or a third time, raises its ngspice messages.
+    """
+    folder = Path(folder)
+    stops = []
+    for attempt in range(1, ATTEMPTS + 1):
+        windows = edge_windows(stops)
+        corner_times = merged(times, corners(windows, EDGE_SPACING)) if windows else times
+        name = "mc_confirm" if attempt == 1 else f"mc_confirm_{attempt}"
+        closer = "".join(f", every {EDGE_SPACING * 1e6:g} us from {start * 1e3:.5g} to {stop * 1e3:.5g} ms"
+                         for start, stop in windows)
+        try:
+            run(name, corner_deck(f"""* mc: beats at 1.1 and 0.9 times the threshold, from the operating point
+.param range_level=1
+Vsig ESIG VREF dc 0 {probe}
+Vth VTH MID dc {{dth}}
+
+* step control on a bench node, corners through each beat, closer where the first trips and releases{closer}
+{source(corner_times)}
+{settled_state(folder)}
+{LINEAR}
+.control
+{steady_sources(1)}
+save v(det) v(vdd) v(aout) v(mid)
+tran 50u {STOP} 0 {LARGEST_STEP:g}
+wrdata confirm.txt v(det) v(vdd) v(aout) v(mid)
+.endc"""), folder)
+            return
+        except SimulationError:
+            found = STOPPED_AT.findall((folder / f"{name}.log").read_text())
+            if attempt == ATTEMPTS or not found or any(start <= float(found[-1]) <= stop for start, stop in windows):
+                raise
+            stops.append(float(found[-1]))
+            print(f"mc: the confirming run ended at {stops[-1] * 1e3:.6g} ms ({name}.log), so it runs again "
+                  f"with corners every {EDGE_SPACING * 1e6:g} us around that point", file=sys.stderr)
 
 
 def main():
@@ -317,21 +379,7 @@ wrdata response.txt real(response) imag(response)
         probe = beats.pwl([(0, 0), (ABOVE, 0), (ABOVE + RISE, 1.1 * amplitude), (ABOVE + RISE + beats.FALL, 0),
                            (BELOW, 0), (BELOW + RISE, 0.9 * amplitude), (BELOW + RISE + beats.FALL, 0)])
         times = merged(beat_times([ABOVE], trip=BEAT_EDGES), beat_times([BELOW], trip=None))
-        run("mc_confirm", corner_deck(f"""* mc: beats at 1.1 and 0.9 times the threshold, from the operating point
-.param range_level=1
-Vsig ESIG VREF dc 0 {probe}
-Vth VTH MID dc {{dth}}
-
-* step control on a bench node, corners through each beat, closer where the first trips and releases
-{source(times)}
-{settled_state(folder)}
-{LINEAR}
-.control
-{steady_sources(1)}
-save v(det) v(vdd) v(aout) v(mid)
-tran 50u {STOP} 0 {LARGEST_STEP:g}
-wrdata confirm.txt v(det) v(vdd) v(aout) v(mid)
-.endc"""), folder)
+        confirm_run(folder, probe, times)
         time, (det, supply, aout, mid) = read_wrdata(folder / "confirm.txt", 4)
         confirmed = confirms(time, det, supply)
         before = (aout - mid)[time < ABOVE][-1]

@@ -419,7 +419,7 @@ class TestMcConfirmStart:
     """A sample whose operating point or confirming run leaves the state its power-up reached is refused."""
 
     def recorded(self, tmp_path, monkeypatch, start_offset, det_level=1e-10, settled=-1e-3, det_end=0.0,
-                 sweep_rest=-1e-3, sweep_note="", sweep_stops=0):
+                 sweep_rest=-1e-3, sweep_note="", sweep_stops=0, confirm_stops=()):
         for name, value in (("DIR", str(tmp_path)), ("DTH", "0.014"), ("VDD", "3.0"), ("IBIAS", "2e-08"),
                             ("HEADER", str(tmp_path / "header.spice")), ("NETLIST", str(tmp_path / "cells.spice"))):
             monkeypatch.setenv(f"SIGNOFF_{name}", value)
@@ -447,9 +447,15 @@ class TestMcConfirmStart:
             self.decks.append(deck)
             if name.startswith("mc_sweep") and int(name[-1]) <= sweep_stops:
                 raise spice.SimulationError(f"{name}: ngspice failed: doAnalyses: DC:  Timestep too small")
+            confirms = [deck for deck in self.decks if "beats at 1.1 and 0.9 times" in deck]
+            if name.startswith("mc_confirm") and len(confirms) <= len(confirm_stops):
+                stop = confirm_stops[len(confirms) - 1]
+                (folder / f"{name}.log").write_text(f"doAnalyses: TRAN:  Timestep too small; time = {stop}, "
+                                                    "timestep = 6.25e-16: trouble with node \"vref\"\n")
+                raise spice.SimulationError(f"{name}: ngspice failed: doAnalyses: TRAN:  Timestep too small")
             for file_name, text in files.items():
                 (folder / file_name).write_text(text)
-            return logs[name.rstrip("_12")]
+            return logs[name.rstrip("_123")]
         monkeypatch.setattr(mc, "run", run)
         monkeypatch.setattr(mc, "power_up", quiet_power_up(settled, det_end))
 
@@ -478,6 +484,30 @@ class TestMcConfirmStart:
         assert float(out.split("settle_peak_mv = ")[1].split()[0]) == pytest.approx(
             1e3 * (-1e-3 + 0.04 * np.exp(-0.3)), rel=0.01)
 
+    def test_confirming_run_that_stops_runs_again_with_close_corners(self, tmp_path, monkeypatch, capsys):
+        self.recorded(tmp_path, monkeypatch, 0.0, confirm_stops=(0.155531,))
+        assert mc.main() == 0
+        confirms = [deck for deck in self.decks if "beats at 1.1 and 0.9 times" in deck]
+        assert len(confirms) == 2
+        # corners 5 us apart from 0.3 ms before the stop to 0.2 ms after it, only in the second run
+        assert "+ 0.155231 0" in confirms[1] and "+ 0.155236 0" in confirms[1] and "+ 0.155731 0" in confirms[1]
+        assert "+ 0.155736 0" not in confirms[1] and "+ 0.155226 0" not in confirms[1]
+        assert "+ 0.155236 0" not in confirms[0]
+        assert "every 5 us from 155.23 to 155.73 ms" in confirms[1]
+        captured = capsys.readouterr()
+        assert "ended at 155.531 ms (mc_confirm.log)" in captured.err and "confirm = 0" in captured.out
+
+    def test_confirming_run_stopping_again_in_its_window_fails(self, tmp_path, monkeypatch, capsys):
+        self.recorded(tmp_path, monkeypatch, 0.0, confirm_stops=(0.155531, 0.1556))
+        assert mc.main() == 1
+        assert "Timestep too small" in capsys.readouterr().err
+
+    def test_confirming_run_stopping_three_times_fails(self, tmp_path, monkeypatch, capsys):
+        self.recorded(tmp_path, monkeypatch, 0.0, confirm_stops=(0.155531, 0.36, 0.38))
+        assert mc.main() == 1
+        err = capsys.readouterr().err
+        assert "ended at 360 ms (mc_confirm_2.log)" in err and "Timestep too small" in err
+
     def test_det_high_at_the_operating_point_is_refused(self, tmp_path, monkeypatch, capsys):
         self.recorded(tmp_path, monkeypatch, 0.0, det_level=1.0)
         assert mc.main() == 1
@@ -505,21 +535,40 @@ class TestMcConfirmStart:
         assert mc.main() == 1
         assert "VTH sweeps fell back" in capsys.readouterr().err
 
-    def test_sweeps_that_stop_run_again_on_the_small_signal_deck(self, tmp_path, monkeypatch, capsys):
+    def test_sweeps_run_first_on_klu(self, tmp_path, monkeypatch, capsys):
+        self.recorded(tmp_path, monkeypatch, 0.0)
+        assert mc.main() == 0
+        sweeps = [deck for deck in self.decks if "comparator trip and release" in deck]
+        assert len(sweeps) == 1
+        assert "reltol=1e-4" in sweeps[0] and "optran 1 0 0 0 0 0" in sweeps[0] and ".options klu" in sweeps[0]
+        assert "gminsteps=0 srcsteps=0" in sweeps[0] and "channel.spice" not in sweeps[0]
+
+    def test_sweeps_that_stop_on_klu_run_again_on_sparse(self, tmp_path, monkeypatch, capsys):
         self.recorded(tmp_path, monkeypatch, 0.0, sweep_stops=1)
         assert mc.main() == 0
         sweeps = [deck for deck in self.decks if "comparator trip and release" in deck]
         assert len(sweeps) == 2
-        assert "reltol=1e-4" in sweeps[0] and "optran 1 0 0 0 0 0" in sweeps[0]
-        assert "srcsteps=0" in sweeps[1] and "reltol=1e-4" not in sweeps[1] and "optran" not in sweeps[1]
-        assert not any("channel.spice" in deck or "klu" in deck for deck in sweeps)
-        assert all("itl2=500" in deck for deck in sweeps)
+        assert ".options klu" in sweeps[0] and ".options klu" not in sweeps[1]
+        assert "reltol=1e-4" in sweeps[1] and "optran 1 0 0 0 0 0" in sweeps[1]
         captured = capsys.readouterr()
-        assert "run again" in captured.err and "Timestep" not in captured.err and "rror" not in captured.err
+        assert "mc_sweep_1.log), so they run again on Sparse" in captured.err
         assert "thr_uv = " in captured.out
 
-    def test_sweeps_stopping_twice_fail(self, tmp_path, monkeypatch, capsys):
+    def test_sweeps_that_stop_twice_run_again_on_the_small_signal_deck(self, tmp_path, monkeypatch, capsys):
         self.recorded(tmp_path, monkeypatch, 0.0, sweep_stops=2)
+        assert mc.main() == 0
+        sweeps = [deck for deck in self.decks if "comparator trip and release" in deck]
+        assert len(sweeps) == 3
+        assert "srcsteps=0" in sweeps[2] and "reltol=1e-4" not in sweeps[2] and "optran" not in sweeps[2]
+        assert not any("channel.spice" in deck for deck in sweeps) and ".options klu" not in sweeps[2]
+        assert all("itl2=500" in deck for deck in sweeps)
+        captured = capsys.readouterr()
+        assert "mc_sweep_2.log), so they run again on the small-signal deck" in captured.err
+        assert "Timestep" not in captured.err and "rror" not in captured.err
+        assert "thr_uv = " in captured.out
+
+    def test_sweeps_stopping_on_every_deck_fail(self, tmp_path, monkeypatch, capsys):
+        self.recorded(tmp_path, monkeypatch, 0.0, sweep_stops=3)
         assert mc.main() == 1
         captured = capsys.readouterr()
         assert "Timestep too small" in captured.err and "thr_uv" not in captured.out
