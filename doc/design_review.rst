@@ -63,7 +63,7 @@ still fails; each open case is also on the pending list (signoff/pending).
        only matched devices fragmented; 0.5 ms maximum step between beats.
      - .ci/run prints its wall time, its bench CPU and each bench's time (README). KLU and 2 ms
        steps between the beats took the run on a clean clone of aa9bd32 to 173.2 core-minutes.
-       Open: 1939 s on 8 cores, over the 30-minute aim (pending list, cpu).
+       Open: 3005 s on 8 cores and 367.6 core-minutes on a clean clone of 913d5c1 (pending list, cpu).
    * - R7
      - The beat peak factor left out the servo high-passes, overstating detection margins by
        about 10%.

@@ -168,13 +168,14 @@ line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fail
 pending list, signoff/pending, which `make check` prints at its end. CI (`.ci/run`) installs what it
 uses, runs `make check`, and prints its wall time and the CPU of its simulations.
 
-mc takes 127 of the 270 core-minutes of the sign-off run in Results, the four detection benches
-with full beats 50, the model bench 6.9 and the gain_in fault's ac_hi runs 4.9. Mismatch sample
-29 alone ran 28.5 minutes, 24 of them in gmin stepping of its trip sweep on the small-signal
-deck, and it sets the end of the run. Every bench took about 30% more CPU than in the run on
-commit aa9bd32 (tb_hi 758 s against 506 s there), so part of the total depends on
-the machine. The run is over the 200 core-minutes that let a 2-core machine finish within 100
-minutes, and over the 30-minute aim on 8 cores (pending list, cpu).
+The clean-clone CI run of commit 913d5c1 (both configurations SIGNOFF PASS) took 3005 s on 8
+cores and 367.6 core-minutes of bench CPU. mc takes 133 of them: on average 109 s of power-up and
+69 s of confirming run a sample, 17 to 34 s of VTH sweeps in the 21 samples where KLU takes them to
+their end, and up to 490 s in the 4 whose sweeps go on to the small-signal deck. The four
+detection benches with full beats take 81, stab 19 and tbn 16. The same circuit took 270
+core-minutes in the sign-off run in Results (tb_hi 758 s there, 1377 s here), so part of the
+total depends on the machine. The run is over the 200 core-minutes that let a 2-core machine
+finish within 100 minutes, and over the 30-minute aim on 8 cores (pending list, cpu).
 
 The block benches benches/unit.sp and gain_in.sp hold their own typical models and run by hand
 from benches/:

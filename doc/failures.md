@@ -853,4 +853,6 @@ run stopped at the release of its 1.1 times beat (155.531 ms), between corners 2
 trip had moved by 0.0065 mV. A confirming run that stops is now run again with corners 5 us
 apart from 0.3 ms before its stop to 0.2 ms after it, as the power-up is; sample 20, rerun by
 hand so, reached its end with a threshold of 146.6 uV (146.5 in the CI run) and a confirmation.
-Over the 30 samples sigma is 11.1 uV (11.3 uV over the 29 of the CI run).
+Over the 30 samples sigma is 11.1 uV (11.3 uV over the 29 of the CI run). `.ci/run` on a clean
+clone of commit 913d5c1 ended SIGNOFF PASS in both configurations, with the same 30 thresholds,
+sample 20's confirming run taken again so, and mc at 133 core-minutes.
