@@ -194,10 +194,11 @@ wrdata power_up.txt v(aout)-v(vref) v(det)/v(vdd)
 # output conductance of its integrator unit holds: at sample 29's first point at 1e-4, LP and the
 # nodes of the unit that feeds it back moved by up to 22 mV between the last two iterates. At 1e-3
 # that sample's trip sweep took about 300 iterations a point and stopped at its 23rd, and on the
-# small-signal deck it fell into gmin stepping point after point for over 30 minutes. On KLU, with
-# the same options and nodesets, its sweeps took 4 and 9 iterations a point, 23 s in all. KLU stops
-# where DET switches in some samples (Newton did not reach the other branch in 500 iterations: 5 of
-# 30) and at the first point in 4 of 30, which the later decks then take.
+# small-signal deck it fell into gmin stepping point after point, past a bench run's 30 minutes in
+# CI (by hand it was stopped unfinished after 22). On KLU, with the same options and nodesets, its
+# sweeps took 4 and 9 iterations a point, 23 s in all. KLU stops where DET switches in some samples
+# (Newton did not reach the other branch in 500 iterations: 5 of 30) and at the first point in 4 of
+# 30, which the later decks then take.
 #
 # At 1e-3 Newton lost the DET-high branch 1 mV past sample 2's trip and gmin stepping did not find
 # it again, and a failing point's gmin stepping and transient fallback cost up to 10 minutes (sample
