@@ -827,32 +827,32 @@ sample 29's gmin stepping still sets mc's end.
 
 ### mc's sweeps held by Sparse at the filter's LP node
 `.ci/run` on clean clones of commits a17c911 and 9fc65ec ended SIGNOFF FAIL: mismatch sample 29
-passed the 30-minute limit of a bench run in its VTH sweeps on the small-signal deck, so
-thr_spread and mc_confirm had no value. In that sample's first sweep deck (Sparse, reltol 1e-4,
-Newton alone) the first point stopped after 1000 iterations with the filter's LP node and the
-nodes of the unit that feeds it back 15.6 to 22 mV apart between the last two iterates, while
-every other node kept within its tolerance. At DC, LP is held only by the output conductance of
-its integrator unit; on Sparse (pivrel 1e-2) Newton moves it from one iterate to the next. By
-hand, with Newton alone at reltol 1e-3, the trip sweep took about 300 iterations a point and
-stopped at its 23rd point; abstol 1e-11 or 1e-10 and pivrel 0.5 changed nothing, vntol 1e-5
-stopped it at its 21st, and the small-signal deck, which falls into gmin stepping at such points, was stopped unfinished after
-22 minutes. The same first deck on KLU took 4 iterations a point in the trip sweep and 9 in the
-release sweep, 23 s in all, with the trip and release of the earlier Sparse decks (-0.75 and
-5.50 mV) within one sweep step.
+passed the 30-minute limit of a bench run in its VTH sweeps on the small-signal deck, so thr_spread
+and mc_confirm had no value. In that sample's first sweep deck (Sparse, reltol 1e-4, Newton alone)
+the first point stopped after 1000 iterations with the filter's LP node and the nodes of the unit
+that feeds it back 15.6 to 22 mV apart between the last two iterates, while every other node kept
+within its tolerance. At DC, LP is held only by the output conductance of its integrator unit; on
+Sparse (pivrel 1e-2) Newton moves it from one iterate to the next. By hand, with Newton alone at
+reltol 1e-3, the trip sweep took about 300 iterations a point and stopped at its 23rd point; abstol
+1e-11 or 1e-10 and pivrel 0.5 changed nothing, vntol 1e-5 stopped it at its 21st, and the
+small-signal deck, which falls into gmin stepping at such points, was stopped unfinished after 22
+minutes. The same first deck on KLU took 4 iterations a point in the trip sweep and 9 in the
+release sweep, 23 s in all, with the trip and release of the earlier Sparse decks (-0.75 and 5.50
+mV) within one sweep step.
 
-The first decks of all 30 samples of the 9fc65ec run, rerun on KLU by hand, reached their end in
-21 samples, with trips within 0.018 mV of that run's and the same hysteresis except in samples
-9 and 11 (release one 0.2 mV step later; both had run on the small-signal deck). KLU stopped
-where DET switches in 5 samples and at the first point in 4. The sweeps now run first on KLU,
-then on Sparse, then on the small-signal deck.
+The first decks of all 30 samples of the 9fc65ec run, rerun on KLU by hand, reached their end in 21
+samples, with trips within 0.018 mV of that run's and the same hysteresis except in samples 9 and
+11 (release one 0.2 mV step later; both had run on the small-signal deck). KLU stopped where DET
+switches in 5 samples and at the first point in 4. The sweeps now run first on KLU, then on Sparse,
+then on the small-signal deck.
 
-`signoff sim signoff/andelo.toml mc --samples 30 --corner tt` with that change (schematic with
-the extracted core, on a clone of 9fc65ec) gave figures in 29 samples; the 28 thresholds that
-both runs gave agree within 0.18 uV, and sample 29 gives 154.5 uV and a confirmation. Sample 20's confirming
+`signoff sim signoff/andelo.toml mc --samples 30 --corner tt` with that change (schematic with the
+extracted core, on a clone of 9fc65ec) gave figures in 29 samples; the 28 thresholds that both runs
+gave agree within 0.18 uV, and sample 29 gives 154.5 uV and a confirmation. Sample 20's confirming
 run stopped at the release of its 1.1 times beat (155.531 ms), between corners 20 us apart: its
-trip had moved by 0.0065 mV. A confirming run that stops is now run again with corners 5 us
-apart from 0.3 ms before its stop to 0.2 ms after it, as the power-up is; sample 20, rerun by
-hand so, reached its end with a threshold of 146.6 uV (146.5 in the CI run) and a confirmation.
-Over the 30 samples sigma is 11.1 uV (11.3 uV over the 29 of the CI run). `.ci/run` on a clean
-clone of commit 913d5c1 ended SIGNOFF PASS in both configurations, with the same 30 thresholds,
-sample 20's confirming run taken again so, and mc at 133 core-minutes.
+trip had moved by 0.0065 mV. A confirming run that stops is now run again with corners 5 us apart
+from 0.3 ms before its stop to 0.2 ms after it, as the power-up is; sample 20, rerun by hand so,
+reached its end with a threshold of 146.6 uV (146.5 in the CI run) and a confirmation. Over the 30
+samples sigma is 11.1 uV (11.3 uV over the 29 of the CI run). `.ci/run` on a clean clone of commit
+913d5c1 ended SIGNOFF PASS in both configurations, with the same 30 thresholds, sample 20's
+confirming run taken again so, and mc at 133 core-minutes.
