@@ -67,6 +67,15 @@ BEFORE_STOP, AFTER_STOP = 2e-3, 8e-3
 STOPPED_AT = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 
 
+def stopped_at(log, attempt, spans):
+    """Where a transient that stopped did so, if it may run again: None on the last attempt, where
+    the log names no time, or where it stopped inside a span that already had close corners."""
+    found = STOPPED_AT.findall(log)
+    if attempt == ATTEMPTS or not found or any(start <= float(found[-1]) <= stop for start, stop in spans):
+        return None
+    return float(found[-1])
+
+
 def trip_level(sweep, det, supply):
     """VTH - MID at which DET first goes high as VTH is swept down from above AOUT."""
     logic = det / supply
@@ -169,11 +178,10 @@ wrdata power_up.txt v(aout)-v(vref) v(det)/v(vdd)
 .endc""", chain=CHAIN_UNSHUNTED), folder)
             break
         except SimulationError:
-            log = (folder / f"{name}.log").read_text()
-            found = STOPPED_AT.findall(log)
-            if attempt == ATTEMPTS or not found or any(start <= float(found[-1]) <= stop for start, stop in spans):
+            stop = stopped_at((folder / f"{name}.log").read_text(), attempt, spans)
+            if stop is None:
                 raise
-            stops.append(float(found[-1]))
+            stops.append(stop)
             print(f"mc: power-up {attempt} ended at {stops[-1] * 1e3:.4g} ms ({name}.log), "
                   f"so it runs again with corners from {BEFORE_STOP * 1e3:g} ms before that point",
                   file=sys.stderr)
@@ -210,9 +218,9 @@ wrdata power_up.txt v(aout)-v(vref) v(det)/v(vdd)
 # with 500 it ran through in 10 s.
 SWEEP_ITERATIONS = "\n.options itl2=500"
 NEWTON_ONLY = ".options reltol=1e-4\n" + LINEAR + "\n.options gminsteps=0 srcsteps=0" + SWEEP_ITERATIONS
-SWEEP_DECKS = (("KLU", CHAIN_UNSHUNTED, NEWTON_ONLY + "\n.options klu", "optran 1 0 0 0 0 0"),
-               ("Sparse", CHAIN_UNSHUNTED, NEWTON_ONLY, "optran 1 0 0 0 0 0"),
-               ("the small-signal deck", CHAIN_UNSHUNTED, SMALL_SIGNAL + SWEEP_ITERATIONS, ""))
+SWEEP_DECKS = (("KLU", NEWTON_ONLY + "\n.options klu", "optran 1 0 0 0 0 0"),
+               ("Sparse", NEWTON_ONLY, "optran 1 0 0 0 0 0"),
+               ("the small-signal deck", SMALL_SIGNAL + SWEEP_ITERATIONS, ""))
 
 
 def sweeps(folder, rest):
@@ -223,7 +231,7 @@ def sweeps(folder, rest):
     folder = Path(folder)
     span, step = SWEEP
     operating = "\n".join(node_voltages(folder / "operating.txt", ".nodeset"))
-    for attempt, (_, chain, options, recovery) in enumerate(SWEEP_DECKS, 1):
+    for attempt, (_, options, recovery) in enumerate(SWEEP_DECKS, 1):
         name = f"mc_sweep_{attempt}"
         try:
             log = run(name, corner_deck(f"""* mc: comparator trip and release, high range
@@ -247,7 +255,7 @@ dc Vth $top $bottom {-step}
 wrdata sweep.txt v(det) v(vdd)
 dc Vth $bottom $release_top {RELEASE_STEP}
 wrdata release.txt v(det) v(vdd)
-.endc""", chain=chain), folder)
+.endc""", chain=CHAIN_UNSHUNTED), folder)
             break
         except SimulationError:
             if attempt == len(SWEEP_DECKS):
@@ -309,10 +317,10 @@ wrdata confirm.txt v(det) v(vdd) v(aout) v(mid)
 .endc"""), folder)
             return
         except SimulationError:
-            found = STOPPED_AT.findall((folder / f"{name}.log").read_text())
-            if attempt == ATTEMPTS or not found or any(start <= float(found[-1]) <= stop for start, stop in windows):
+            stop = stopped_at((folder / f"{name}.log").read_text(), attempt, windows)
+            if stop is None:
                 raise
-            stops.append(float(found[-1]))
+            stops.append(stop)
             print(f"mc: the confirming run ended at {stops[-1] * 1e3:.6g} ms ({name}.log), so it runs again "
                   f"with corners every {EDGE_SPACING * 1e6:g} us around that point", file=sys.stderr)
 
